@@ -1,0 +1,32 @@
+# sure-swing: layout primitives for analog bias and output stages on SKY130
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+export TCLLIBPATH := $(CURDIR)
+
+SWING := $(wildcard swing/*.tcl)
+CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
+MAGS := $(CELLS:%=build/mag/%.mag)
+
+.PHONY: all test lef clean
+
+all: build/.cells
+
+build/.cells: $(SWING) cells/build.tcl cells/primitives.txt
+	rm -rf build/mag build/spice build/lef
+	mkdir -p build
+	$(MAGIC) cells/build.tcl > build/cells.log 2>&1 || { tail -20 build/cells.log; exit 1; }
+	@tail -1 build/cells.log
+	touch $@
+
+# Renew the committed LEF from a fresh build
+lef: build/.cells
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+test: all
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

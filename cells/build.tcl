@@ -1,0 +1,28 @@
+# Draws every cell of cells/primitives.txt into build/, run from the project's root
+# under magic -dnull -noconsole with the kit's magicrc. The package is found through
+# TCLLIBPATH, as in a designer's session.
+
+package require swing
+
+set root [pwd]
+swing::output [file join $root build mag] [file join $root build spice]
+
+set grid [open [file join $root cells primitives.txt]]
+set cells {}
+while {[gets $grid line] >= 0} {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    set parameters [lassign $line cell primitive]
+    if {[catch {swing::$primitive $cell {*}$parameters} message]} {
+        puts stderr "build: $message"
+        exit 1
+    }
+    swing::write_lef $cell [file join $root build lef] "cells/build.tcl from cells/primitives.txt"
+    lappend cells $cell
+}
+close $grid
+
+puts "build: [llength $cells] cells drawn"
+exit 0

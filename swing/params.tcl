@@ -1,0 +1,90 @@
+# Parameter checks shared by every primitive
+
+# Each spec entry is {name kind arguments}. Kinds:
+#   enum  {value ...}
+#   int   {least greatest}
+#   um    {least greatest}   a length in um on the manufacturing grid;
+#                            a least of "lmin" or "wmin" is the device's own
+# Every parameter is required. The first fault found stops the cell with a message
+# that names the cell and the parameter.
+proc swing::parse_params {cell spec arguments} {
+    if {[llength $arguments] % 2} {
+        error "$cell: parameters must come in name and value pairs, got \"$arguments\""
+    }
+    set known {}
+    foreach entry $spec {
+        lappend known [lindex $entry 0]
+    }
+    foreach {name value} $arguments {
+        if {$name ni $known} {
+            error "$cell: unknown parameter $name (known: [join $known {, }])"
+        }
+    }
+
+    set values [dict create]
+    foreach entry $spec {
+        lassign $entry name kind limits
+        set found 0
+        foreach {given value} $arguments {
+            if {$given eq $name} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "$cell: parameter $name is missing"
+        }
+        dict set values $name [check_value $cell $name $kind $limits $value $values]
+    }
+    return $values
+}
+
+proc swing::check_value {cell name kind limits value values} {
+    switch -- $kind {
+        enum {
+            if {$value ni $limits} {
+                error "$cell: parameter $name: \"$value\" is not one of [join $limits {, }]"
+            }
+            return $value
+        }
+        int {
+            if {![string is integer -strict $value]} {
+                error "$cell: parameter $name: \"$value\" is not a whole number"
+            }
+            lassign $limits least greatest
+            if {$value < $least} {
+                error "$cell: parameter $name: $value is under the least allowed, $least"
+            }
+            if {$value > $greatest} {
+                error "$cell: parameter $name: $value is over the greatest allowed, $greatest"
+            }
+            return [expr {int($value)}]
+        }
+        um {
+            if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+                error "$cell: parameter $name: \"$value\" is not a number"
+            }
+            lassign $limits least greatest
+            set type [dict get $values type]
+            set what "least allowed"
+            if {$least in {lmin wmin}} {
+                set what "[device $type model] minimum"
+                set least [device $type $least]
+            }
+            if {$value < $least - 1e-9} {
+                error "$cell: parameter $name: $value um is under the $what of $least um"
+            }
+            if {$value > $greatest + 1e-9} {
+                error "$cell: parameter $name: $value um is over the greatest allowed, $greatest um"
+            }
+            set step [rulenm grid]
+            if {abs($value * 1000.0 - round($value * 1000.0 / $step) * $step) > 1e-6} {
+                error "$cell: parameter $name: $value um is off the [rule grid] um grid"
+            }
+            return $value
+        }
+        default {
+            error "swing: parameter $name of $cell has an unknown kind $kind"
+        }
+    }
+}

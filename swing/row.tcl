@@ -1,0 +1,253 @@
+# Geometry of one finger row, planned in whole nanometres before anything is drawn.
+#
+# The fingers stand side by side on one diffusion, with shared sources and drains.
+# Every source or drain region carries a local-interconnect strap that runs straight
+# up or down to a horizontal metal 1 bus of its net, so li and metal 1 form a crossbar
+# and no net crosses another on one layer. The gates of a device are joined by a poly
+# bar above or below the diffusion, contacted over every finger to a metal 1 bus on
+# the bar. End dummies carry their gate to the neighbouring rail strap through li.
+# The body tap is one contacted stripe below the bottom buses, with its own bus.
+
+# Plan a row. The spec dict holds:
+#   cell type l w          name, n or p, gate length and finger width in um
+#   sequence regions       finger devices (DUM for a dummy) and region nets
+#   gates                  device -> {net side}, side bottom or top; dummies are added
+#   bottom top             region nets on the buses below and above, from the row out
+#   body rail ports        body net, the dummies' rail net, port order
+# The result adds shapes {layer x0 y0 x1 y1}, labels {net layer x0 y0 x1 y1},
+# fingers {device drain source} and the bounding box, all in nm.
+proc swing::plan_row {spec} {
+    dict with spec {}
+    set L [nm $l]
+    set W [nm $w]
+
+    set cut [rulenm licon.1]
+    set tograte [rulenm licon.11]
+    set endcap [rulenm poly.8]
+    set lienc [rulenm li.5]
+    set polyenc [rulenm licon.8a]
+    set polyside [rulenm licon.8]
+    set lispace [rulenm li.3]
+    set m1space [rulenm m1.2]
+    set m1enc [rulenm m1.5]
+
+    # Region widths. Inner regions also leave room for the gate pads, which sit over
+    # the fingers between straps (li spacing on both sides), and stay on the 10 nm
+    # step so that their straps centre on the grid.
+    set inner [expr {max(2 * $tograte + $cut, 2 * ($lispace + $cut) - $L)}]
+    set step [expr {2 * [rulenm grid]}]
+    set inner [expr {$cut + (($inner - $cut + $step - 1) / $step) * $step}]
+    set outer [expr {[rulenm licon.5c] + $cut + $tograte}]
+
+    set count [llength $sequence]
+    if {[llength $regions] != $count + 1} {
+        error "$cell: [llength $regions] regions for $count fingers"
+    }
+
+    # Finger and region positions along x
+    set x 0
+    set regionx {}
+    set gatex {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set width [expr {($i == 0 || $i == $count) ? $outer : $inner}]
+        lappend regionx [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width}]
+        if {$i < $count} {
+            lappend gatex [list $x [expr {$x + $L}]]
+            set x [expr {$x + $L}]
+        }
+    }
+    set length $x
+
+    # Contact strips, one cut wide, inside each region
+    set contacts {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lassign [lindex $regionx $i] x0 x1
+        if {$i == 0} {
+            set c0 [expr {$x1 - $tograte - $cut}]
+        } elseif {$i == $count} {
+            set c0 [expr {$x0 + $tograte}]
+        } else {
+            set c0 [expr {$x0 + ($x1 - $x0 - $cut) / 2}]
+        }
+        lappend contacts [list $c0 [expr {$c0 + $cut}]]
+    }
+    set cy0 [rulenm licon.5c]
+    set cy1 [expr {$W - $cy0}]
+
+    # Vertical plan: bars, then buses outward on each side, then the tap
+    set barheight [expr {$cut + 2 * $polyenc}]
+    set bargap [expr {$endcap + [rulenm poly.2]}]
+    set busheight [expr {$cut + 2 * $m1enc}]
+    set pitch [expr {$busheight + $m1space}]
+    set bottombar [expr {-$bargap - $barheight / 2}]
+    set topbar [expr {$W + $bargap + $barheight / 2}]
+    set busy [dict create]
+    set k 1
+    foreach net $bottom {
+        dict set busy $net [expr {$bottombar - $k * $pitch}]
+        incr k
+    }
+    set k 1
+    foreach net $top {
+        dict set busy $net [expr {$topbar + $k * $pitch}]
+        incr k
+    }
+
+    set diff [device $type diff]
+    set diffc [device $type diffc]
+    set shapes {}
+    set labels {}
+    lappend shapes [list $diff 0 0 $length $W]
+
+    # Source and drain straps
+    set stripes [dict create]
+    for {set i 0} {$i <= $count} {incr i} {
+        set net [lindex $regions $i]
+        lassign [lindex $contacts $i] c0 c1
+        if {![dict exists $busy $net]} {
+            error "$cell: region net $net has no bus"
+        }
+        set y [dict get $busy $net]
+        if {$net in $bottom} {
+            lappend shapes [list li $c0 [expr {$y - $cut / 2}] $c1 [expr {$cy1 + $lienc}]]
+        } else {
+            lappend shapes [list li $c0 [expr {$cy0 - $lienc}] $c1 [expr {$y + $cut / 2}]]
+        }
+        lappend shapes [list $diffc $c0 $cy0 $c1 $cy1]
+        lappend shapes [list mcon $c0 [expr {$y - $cut / 2}] $c1 [expr {$y + $cut / 2}]]
+        dict lappend stripes $net [list $c0 $c1]
+    }
+
+    # Fingers, bars and gate pads
+    set fingers {}
+    set barx [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        set device [lindex $sequence $i]
+        lassign [lindex $gatex $i] g0 g1
+        set p0 [expr {$g0 + (($g1 - $g0 - $cut) / 2 / 5) * 5}]
+        set p1 [expr {$p0 + $cut}]
+        set left [lindex $regions $i]
+        set right [lindex $regions [expr {$i + 1}]]
+        lappend fingers [list $device $left $right]
+
+        if {$device eq "DUM"} {
+            set side bottom
+        } else {
+            set side [lindex [dict get $gates $device] 1]
+        }
+        set yc [expr {$side eq "bottom" ? $bottombar : $topbar}]
+        if {$side eq "bottom"} {
+            lappend shapes [list poly $g0 [expr {$yc - $barheight / 2}] $g1 [expr {$W + $endcap}]]
+        } else {
+            lappend shapes [list poly $g0 [expr {-$endcap}] $g1 [expr {$yc + $barheight / 2}]]
+        }
+        set pad0 [expr {min($g0, $p0 - $polyside)}]
+        set pad1 [expr {max($g1, $p1 + $polyside)}]
+        lappend shapes [list pc $p0 [expr {$yc - $cut / 2}] $p1 [expr {$yc + $cut / 2}]]
+        lappend shapes [list li $p0 [expr {$yc - $cut / 2 - $lienc}] $p1 [expr {$yc + $cut / 2 + $lienc}]]
+
+        if {$device eq "DUM"} {
+            # own pad, and li over to the rail strap on the outer side
+            lappend shapes [list poly $pad0 [expr {$yc - $barheight / 2}] $pad1 [expr {$yc + $barheight / 2}]]
+            set outer_region [expr {$i < $count / 2 ? $i : $i + 1}]
+            if {[lindex $regions $outer_region] ne $rail || $rail ni $bottom} {
+                error "$cell: dummy at finger $i does not sit beside its rail $rail on a bottom bus"
+            }
+            lassign [lindex $contacts $outer_region] c0 c1
+            lappend shapes [list li [expr {min($c0, $p0)}] [expr {$yc - $cut / 2}] \
+                [expr {max($c1, $p1)}] [expr {$yc + $cut / 2}]]
+        } else {
+            set net [lindex [dict get $gates $device] 0]
+            dict lappend barx $net [list $side $pad0 $pad1 $p0 $p1 $yc]
+        }
+    }
+
+    foreach net [dict keys $barx] {
+        set x0 {}
+        set x1 {}
+        set m0 {}
+        set m1 {}
+        foreach pad [dict get $barx $net] {
+            lassign $pad side pad0 pad1 p0 p1 yc
+            lappend x0 $pad0
+            lappend x1 $pad1
+            lappend m0 $p0
+            lappend m1 $p1
+            lappend shapes [list mcon $p0 [expr {$yc - $cut / 2}] $p1 [expr {$yc + $cut / 2}]]
+        }
+        set x0 [tcl::mathfunc::min {*}$x0]
+        set x1 [tcl::mathfunc::max {*}$x1]
+        set bus0 [expr {[tcl::mathfunc::min {*}$m0] - $m1enc}]
+        set bus1 [expr {[tcl::mathfunc::max {*}$m1] + $m1enc}]
+        lappend shapes [list poly $x0 [expr {$yc - $barheight / 2}] $x1 [expr {$yc + $barheight / 2}]]
+        set bus [list m1 $bus0 [expr {$yc - $busheight / 2}] $bus1 [expr {$yc + $busheight / 2}]]
+        lappend shapes $bus
+        lappend labels [list $net {*}$bus]
+    }
+
+    # Region buses
+    dict for {net spans} $stripes {
+        set c0 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]]
+        set c1 [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]]
+        set y [dict get $busy $net]
+        set bus [list m1 [expr {$c0 - $m1enc}] [expr {$y - $busheight / 2}] \
+            [expr {$c1 + $m1enc}] [expr {$y + $busheight / 2}]]
+        lappend shapes $bus
+        lappend labels [list $net {*}$bus]
+    }
+
+    # Body tap below everything on the bottom side, clear of its li and metal 1
+    set lilow 0
+    set m1low 0
+    foreach shape $shapes {
+        lassign $shape layer x0 y0
+        if {$layer eq "li"} { set lilow [expr {min($lilow, $y0)}] }
+        if {$layer eq "m1"} { set m1low [expr {min($m1low, $y0)}] }
+    }
+    set tapli [expr {$cut / 2 + $lienc}]
+    set tapy [expr {min($lilow - $lispace - $tapli, $m1low - $m1space - $busheight / 2)}]
+    set tapy [expr {-(((-$tapy) + 4) / 5) * 5}]
+    set taphalf [expr {$cut / 2 + [rulenm licon.7]}]
+    lappend shapes [list [device $type tap] 0 [expr {$tapy - $taphalf}] $length [expr {$tapy + $taphalf}]]
+    lappend shapes [list li 0 [expr {$tapy - $tapli}] $length [expr {$tapy + $tapli}]]
+    set bus [list m1 0 [expr {$tapy - $busheight / 2}] $length [expr {$tapy + $busheight / 2}]]
+    lappend shapes $bus
+    lappend labels [list $body {*}$bus]
+    set tapc [device $type tapc]
+    set edge [rulenm licon.7]
+    set tappitch [expr {2 * ($cut + [rulenm ct.2])}]
+    for {set x $edge} {$x + $cut + $edge <= $length} {incr x $tappitch} {
+        lappend shapes [list $tapc $x [expr {$tapy - $cut / 2}] [expr {$x + $cut}] [expr {$tapy + $cut / 2}]]
+        lappend shapes [list mcon $x [expr {$tapy - $cut / 2}] [expr {$x + $cut}] [expr {$tapy + $cut / 2}]]
+    }
+
+    # The whole p row and its tap sit in one n-well
+    if {$type eq "p"} {
+        set well [rulenm difftap.8]
+        lappend shapes [list nwell -$well [expr {$tapy - $taphalf - $well}] \
+            [expr {$length + $well}] [expr {$W + $well}]]
+    }
+
+    # Latch-up: the diffusion edge farthest from the tap stripe
+    set reach [expr {$W - ($tapy + $taphalf)}]
+    if {$reach > [rulenm LU.2]} {
+        error "$cell: diffusion reaches [expr {$reach / 1000.0}] um from its tap, over the [rule LU.2] um latch-up distance"
+    }
+
+    set x0 0; set y0 0; set x1 0; set y1 0
+    foreach shape $shapes {
+        lassign $shape layer a b c d
+        set x0 [expr {min($x0, $a)}]
+        set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]
+        set y1 [expr {max($y1, $d)}]
+    }
+
+    dict set spec shapes $shapes
+    dict set spec labels $labels
+    dict set spec fingers $fingers
+    dict set spec bbox [list $x0 $y0 $x1 $y1]
+    dict set spec tapy $tapy
+    return $spec
+}

@@ -1,0 +1,90 @@
+# SKY130 drawing rules, in um, under the names of the kit's rule manual
+
+namespace eval swing {
+    variable rules
+    array set rules {
+        grid            0.005
+        difftap.1       0.15
+        difftap.3       0.27
+        difftap.8       0.18
+        difftap.10      0.18
+        poly.1a         0.15
+        poly.2          0.21
+        poly.4          0.075
+        poly.7          0.25
+        poly.8          0.13
+        licon.1         0.17
+        licon.2         0.17
+        licon.5a        0.04
+        licon.5c        0.06
+        licon.7         0.12
+        licon.8         0.05
+        licon.8a        0.08
+        licon.11        0.055
+        licon.14        0.19
+        li.1            0.17
+        li.3            0.17
+        li.5            0.08
+        ct.1            0.17
+        ct.2            0.19
+        m1.1            0.14
+        m1.2            0.14
+        m1.4            0.03
+        m1.5            0.06
+        nwell.1         0.84
+        LU.2            15.0
+        LU.3            15.0
+    }
+
+    # Device limits from the kit's model bins, with their drawn layers in Magic
+    variable devices
+    array set devices {
+        n,model     sky130_fd_pr__nfet_01v8
+        n,lmin      0.15
+        n,wmin      0.42
+        n,wmax      100.0
+        n,diff      ndiff
+        n,diffc     ndc
+        n,tap       psd
+        n,tapc      psc
+        p,model     sky130_fd_pr__pfet_01v8
+        p,lmin      0.35
+        p,wmin      0.42
+        p,wmax      100.0
+        p,diff      pdiff
+        p,diffc     pdc
+        p,tap       nsd
+        p,tapc      nsc
+    }
+}
+
+proc swing::rule {name} {
+    variable rules
+    if {![info exists rules($name)]} {
+        error "swing: no rule named $name"
+    }
+    return $rules($name)
+}
+
+proc swing::device {type key} {
+    variable devices
+    if {![info exists devices($type,$key)]} {
+        error "swing: no $key for device type $type"
+    }
+    return $devices($type,$key)
+}
+
+# Geometry is planned in whole nanometres, so that nothing drifts off the grid
+proc swing::nm {um} {
+    return [expr {int(round($um * 1000.0))}]
+}
+
+proc swing::rulenm {name} {
+    return [nm [rule $name]]
+}
+
+# Round up to the manufacturing grid, in nm
+proc swing::ongrid {value} {
+    set step [rulenm grid]
+    return [expr {(($value + $step - 1) / $step) * $step}]
+}

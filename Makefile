@@ -1,6 +1,8 @@
 # sure-swing: layout primitives for analog bias and output stages on SKY130
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must point at the folder that holds sky130A)
+endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export TCLLIBPATH := $(CURDIR)

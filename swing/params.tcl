@@ -15,10 +15,15 @@ proc swing::parse_params {cell spec arguments} {
     foreach entry $spec {
         lappend known [lindex $entry 0]
     }
+    set seen {}
     foreach {name value} $arguments {
         if {$name ni $known} {
             error "$cell: unknown parameter $name (known: [join $known {, }])"
         }
+        if {$name in $seen} {
+            error "$cell: parameter $name is given twice"
+        }
+        lappend seen $name
     }
 
     set values [dict create]
@@ -48,9 +53,11 @@ proc swing::check_value {cell name kind limits value values} {
             return $value
         }
         int {
-            if {![string is integer -strict $value]} {
+            # plain decimal digits only: Tcl would read 0x10 as 16 and 010 as 8
+            if {![regexp {^[0-9]+$} $value]} {
                 error "$cell: parameter $name: \"$value\" is not a whole number"
             }
+            scan $value %d value
             lassign $limits least greatest
             if {$value < $least} {
                 error "$cell: parameter $name: $value is under the least allowed, $least"
@@ -58,7 +65,7 @@ proc swing::check_value {cell name kind limits value values} {
             if {$value > $greatest} {
                 error "$cell: parameter $name: $value is over the greatest allowed, $greatest"
             }
-            return [expr {int($value)}]
+            return $value
         }
         um {
             if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {

@@ -22,7 +22,7 @@ proc swing::plan_row {spec} {
     set W [nm $w]
 
     set cut [rulenm licon.1]
-    set tograte [rulenm licon.11]
+    set gatespace [rulenm licon.11]
     set endcap [rulenm poly.8]
     set lienc [rulenm li.5]
     set polyenc [rulenm licon.8a]
@@ -34,10 +34,10 @@ proc swing::plan_row {spec} {
     # Region widths. Inner regions also leave room for the gate pads, which sit over
     # the fingers between straps (li spacing on both sides), and stay on the 10 nm
     # step so that their straps centre on the grid.
-    set inner [expr {max(2 * $tograte + $cut, 2 * ($lispace + $cut) - $L)}]
+    set inner [expr {max(2 * $gatespace + $cut, 2 * ($lispace + $cut) - $L)}]
     set step [expr {2 * [rulenm grid]}]
     set inner [expr {$cut + (($inner - $cut + $step - 1) / $step) * $step}]
-    set outer [expr {[rulenm licon.5c] + $cut + $tograte}]
+    set outer [expr {[rulenm licon.5c] + $cut + $gatespace}]
 
     set count [llength $sequence]
     if {[llength $regions] != $count + 1} {
@@ -64,9 +64,9 @@ proc swing::plan_row {spec} {
     for {set i 0} {$i <= $count} {incr i} {
         lassign [lindex $regionx $i] x0 x1
         if {$i == 0} {
-            set c0 [expr {$x1 - $tograte - $cut}]
+            set c0 [expr {$x1 - $gatespace - $cut}]
         } elseif {$i == $count} {
-            set c0 [expr {$x0 + $tograte}]
+            set c0 [expr {$x0 + $gatespace}]
         } else {
             set c0 [expr {$x0 + ($x1 - $x0 - $cut) / 2}]
         }

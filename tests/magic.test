@@ -1,0 +1,108 @@
+# The package loaded into Magic as in a designer's session, in batch mode
+
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+package require swing
+package require fileutil
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists env(PDK_ROOT)]} {
+    error "PDK_ROOT must point at the folder that holds sky130A"
+}
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set scratch [fileutil::maketempdir -prefix swing_magic]
+
+set good_parameters {type n fingers 2 finger_w 1 l 0.5 pattern ABBA}
+set bad_parameters {type n fingers 3 finger_w 1 l 0.5 pattern ABBA}
+
+# Magic stops reading a script at its first error, and then ends at the empty input.
+set session_script {package require swing
+swing::output @DIR@ @DIR@
+swing::pair @CELL@ @PARAMETERS@
+load @CELL@
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "drc total [drc list count total]"
+exit 0
+}
+
+# Run the session of a case in a folder of its own, once, and keep what it printed
+proc session {case cell parameters} {
+    global root magicrc scratch env outputs session_script
+    if {[info exists outputs($case)]} {
+        return $outputs($case)
+    }
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on the PATH"
+    }
+    set dir [file join $scratch $case]
+    file mkdir $dir
+    fileutil::writeFile [file join $dir session.tcl] \
+        [string map [list @DIR@ [list $dir] @CELL@ $cell @PARAMETERS@ $parameters] $session_script]
+
+    set env(TCLLIBPATH) [list $root]
+    set here [pwd]
+    cd $dir
+    catch {
+        exec timeout 30 magic -dnull -noconsole -rcfile $magicrc session.tcl << {} 2>@1
+    } output
+    cd $here
+    set outputs($case) $output
+}
+
+proc built {case cell} {
+    set dir [file join $::scratch $case]
+    list [file exists [file join $dir $cell.mag]] [file exists [file join $dir $cell.spice]]
+}
+
+# Port numbers and names in the order of their numbers
+proc mag_ports {path} {
+    set ports {}
+    set label {}
+    foreach line [split [fileutil::cat $path] \n] {
+        if {[regexp {^[fr]label .* (\S+)$} $line -> name]} {
+            set label $name
+        } elseif {[regexp {^port (\d+)} $line -> number]} {
+            lappend ports [list $number $label]
+        }
+    }
+    concat {*}[lsort -integer -index 0 $ports]
+}
+
+proc numbered {names} {
+    set i 0
+    concat {*}[lmap name $names {list [incr i] $name}]
+}
+
+# Good cell
+test magic-pair-drawn {} -body {
+    session good pair_magic $good_parameters
+    built good pair_magic
+} -result {1 1}
+
+test magic-pair-drc-clean {} -body {
+    regexp -inline -line {^drc total .*$} [session good pair_magic $good_parameters]
+} -result {{drc total 0}}
+
+set plan [swing::plan_pair pair_magic {*}$good_parameters]
+test magic-pair-ports-in-plan-order {} -body {
+    session good pair_magic $good_parameters
+    mag_ports [file join $scratch good pair_magic.mag]
+} -result [numbered [dict get $plan ports]]
+
+# Bad parameter
+test magic-bad-parameter-message {} -body {
+    set output [session bad pair_magic $bad_parameters]
+    lindex [regexp -inline {pair_magic: parameter fingers:[^\n]*} $output] 0
+} -match glob -result {pair_magic: parameter fingers: 3 is odd*}
+
+test magic-bad-parameter-nothing-saved {} -body {
+    set output [session bad pair_magic $bad_parameters]
+    list [string match "*drc total*" $output] {*}[built bad pair_magic]
+} -result {0 0 0}
+
+file delete -force $scratch
+cleanupTests

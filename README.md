@@ -1,0 +1,74 @@
+# sure-swing
+
+sure-swing is a Tcl library of Magic layout primitives for analog bias and output
+stages on SKY130 1.8 V devices, and the blocks built from them. The first block is a
+high-swing cascode bias generator fed by a constant-gm beta multiplier; the class-AB
+output buffer and a regulated beta multiplier come next.
+
+Every layout is drawn by the procs of the `swing` package from diffusion, poly, local
+interconnect, contacts and metal. No kit cell is copied, and only the sky130A process
+under `$PDK_ROOT` is used.
+
+## Building and testing
+
+```
+make          # draws every cell of cells/primitives.txt into build/ (layout, SPICE, LEF)
+make test     # runs the tests and signoff on every configuration in signoff/
+```
+
+`make test` ends with the line `N passed, M failed`. A failed test that stands in
+tests/misses.txt is a listed miss: it is counted and printed, but does not fail the run.
+
+The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib, and
+`signoff`, the project's sign-off. Each `signoff run` prints its verdict on its last
+line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in signoff/pending with its reason; such a configuration is not
+signed off. signoff/pending is the list of what is not built or not met yet.
+
+## Using the library
+
+In a Magic session on the sky130A tech, with the project's root on `TCLLIBPATH` (or
+appended to `auto_path`):
+
+```
+package require swing
+swing::output ./mag ./spice
+swing::pair pair_n_f4_l4 type n fingers 4 finger_w 4 l 4 pattern ABBA
+swing::cascode_stack stack_n_unit type n fingers 8 finger_w 4 l 4 multiple 2
+```
+
+Each primitive checks its parameters before drawing, stops with a message that names
+the cell and the parameter, and saves nothing when it stops. It saves CELL.mag and
+writes CELL.spice, the matching subcircuit, from the same plan.
+
+| Primitive | Draws | Ports |
+|---|---|---|
+| `swing::pair` | two devices with a shared source, interdigitated on one diffusion (ABBA or ABAB), an end dummy at each end | DA DB GA GB S B |
+| `swing::cascode_stack` | a mirror device and its cascode in series on one diffusion, the cascode at a whole multiple of the mirror's W/L | D GC MID G S B |
+
+| Parameter | Meaning |
+|---|---|
+| type | n (sky130_fd_pr__nfet_01v8) or p (sky130_fd_pr__pfet_01v8) |
+| fingers | fingers a device (pair), or of the mirror device (stack); even, 2 to 64 |
+| finger_w | width of one finger in um, 0.42 to 10 |
+| l | gate length in um, from the device minimum (0.15 nfet, 0.35 pfet) to 20 |
+| pattern | ABBA or ABAB (pair) |
+| multiple | the cascode's W/L over the mirror device's, 1 to 8 (stack) |
+
+In ABBA each letter is one finger, so a pair is common-centroid and A's drain sits at
+both ends of the row. In ABAB each letter is a pair of fingers that share a drain
+(AABB), because single fingers alternating on a shared source leave no drain of its
+own for B. Dummies have their gates and outer diffusion on the source rail, and every
+row has its body tap stripe along its length.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives |
+| cells/ | the primitive grid, one line a cell, and the build script |
+| benches/ | ngspice decks |
+| lef/ | committed LEF, renewed with `make lef` |
+| signoff/ | configurations, locked limits, pending list |
+| doc/ | design review |
+| tests/ | tcltest files, tests/cases (our inputs), tests/faults (planted bugs) |

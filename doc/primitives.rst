@@ -1,0 +1,186 @@
+Primitive core
+==============
+
+Every transistor of the library is drawn as a row of fingers on one diffusion, with
+shared sources and drains. Each source or drain region carries a local-interconnect
+strap that runs straight up or down to a horizontal metal 1 bus of its net, so li
+and metal 1 form a crossbar and no net has to cross another on one layer. The gates
+of a device meet on a poly bar above or below the row and are contacted over every
+finger to a metal 1 bus that runs along the bar. One end dummy sits at each end of
+the row with its gate and outer diffusion on the source rail, and a contacted body
+tap stripe with its own bus runs along the whole row below the bottom buses. A p row
+and its tap sit in one n-well.
+
+The geometry is planned in whole nanometres in plain Tcl, from the rule table in
+swing/rules.tcl, and only then painted in Magic. The same plan gives the SPICE
+subcircuit, with one instance a device (``w`` is the total width, ``nf`` the
+fingers) and one instance for each dummy.
+
+Grid
+----
+
+The grid is cells/primitives.txt. All of its cells passed every check of
+``signoff run signoff/primitives.toml`` in the run below: drc (Magic's full rules
+and the kit's KLayout deck), lvs, pex, lef, original, rebuilt, and logic, where the
+benches stand in because the cells hold no logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drawn
+     - Size (um)
+     - Area (um2)
+   * - pair_n_f2_l0p5
+     - ABBA nfet pair, 2 fingers of 4 um a device, L 0.5
+     - 4.97 x 7.08
+     - 37.6
+   * - pair_n_f2_l4
+     - ABBA nfet pair, 2 fingers of 4 um a device, L 4
+     - 25.97 x 7.08
+     - 188.9
+   * - pair_n_f4_l0p5
+     - ABBA nfet pair, 4 fingers a device, L 0.5
+     - 8.09 x 7.08
+     - 60.1
+   * - pair_n_f4_l4
+     - ABBA nfet pair, 4 fingers a device, L 4
+     - 43.09 x 7.08
+     - 312.3
+   * - pair_p_f2_l0p5
+     - ABBA pfet pair, 2 fingers a device, L 0.5
+     - 5.33 x 7.26
+     - 38.7
+   * - pair_p_f2_l4
+     - ABBA pfet pair, 2 fingers a device, L 4
+     - 26.33 x 7.26
+     - 191.2
+   * - pair_p_f4_l0p5
+     - ABBA pfet pair, 4 fingers a device, L 0.5
+     - 8.45 x 7.26
+     - 61.3
+   * - pair_p_f4_l4
+     - ABBA pfet pair, 4 fingers a device, L 4
+     - 43.45 x 7.26
+     - 315.4
+   * - pair_n_f4_l0p5_abab
+     - ABAB nfet pair, 4 fingers a device, L 0.5
+     - 8.09 x 7.08
+     - 60.1
+   * - pair_p_f4_l4_abab
+     - ABAB pfet pair, 4 fingers a device, L 4
+     - 43.45 x 7.26
+     - 315.4
+   * - stack_n_unit
+     - nfet W 32 L 4 (8 fingers) under a cascode of twice its W/L
+     - 111.57 x 7.08
+     - 805.7
+   * - stack_n_quarter
+     - nfet W 8 L 4 (2 fingers) under a cascode of twice its W/L
+     - 34.53 x 7.08
+     - 250.6
+   * - stack_p_unit
+     - pfet W 64 L 4 (16 fingers) under a cascode of twice its W/L
+     - 214.65 x 7.26
+     - 1558.4
+   * - stack_p_quarter
+     - pfet W 16 L 4 (4 fingers) under a cascode of twice its W/L
+     - 60.57 x 7.26
+     - 439.7
+
+Sizes are those of the committed LEF, and areas are signoff's ``area_um2``.
+The unit stacks are long and thin (the pfet unit is 48 fingers and two dummies in
+one row). That is what a single diffusion gives. The mirror arrays fold their
+devices into rows.
+
+Benches
+-------
+
+The pairs bench runs every pair as a 1:1 mirror: A is the diode on 10 uA and B's
+drain follows A's drain, so any copy error comes from the cell itself. The stacks
+bench runs every stack at the unit's current density (10 uA a unit) as a sink or
+source at 0.9 V, against a diode-connected twin whose cascode gate is held 0.2 V
+inside the diode. That leaves the mirror device about 0.2 V of V_DS, which is more
+than the generator will give it (about 0.11 V between VCN and VBN at tt), so these
+R_out figures are the cell's and not the generator's.
+
+.. list-table:: Stacks, extracted netlists
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Copy error (%)
+     - R_out (MOhm)
+     - R_out x I (V)
+   * - stack_n_unit
+     - tt
+     - 0.019
+     - 150.3
+     - 1504
+   * - stack_n_unit
+     - ss_hot_low
+     - 0.031
+     - 107.4
+     - 1075
+   * - stack_n_unit
+     - ff_cold_high
+     - 0.015
+     - 166.6
+     - 1666
+   * - stack_n_quarter
+     - ss_hot_low
+     - 0.031
+     - 429.8
+     - 1075
+   * - stack_p_unit
+     - tt
+     - 0.003
+     - 784.4
+     - 7843
+   * - stack_p_unit
+     - ss_hot_low
+     - 0.007
+     - 306.2
+     - 3062
+   * - stack_p_unit
+     - ff_cold_high
+     - 0.001
+     - 1403.0
+     - 14030
+   * - stack_p_quarter
+     - ss_hot_low
+     - 0.007
+     - 1224.7
+     - 3062
+
+The quarter stacks give the same R_out x I as their units at every corner, as they
+must at equal current density. The worst pair copy error is 0.00095 % (nfet, L 0.5,
+ss_hot_low), against the 0.1 % row.
+
+The ABBA pairs show a small copy error that the ABAB pairs do not (about 1e-3 %
+against 1e-10 % at ss_hot_low). In ABBA both end dummies sit on A's drain, so their
+off current adds to A's side: 0.00095 % of 10 uA is 95 pA for two dummies of
+W 4 um L 0.5 um at 125 C, which fits an off current of some 10 pA a micron of width.
+The same placement gives A's drain two dummy junctions of capacitance and B's none.
+That matters for a pair whose drains must match at high frequency, where ABAB is the
+better choice.
+
+Cross-check of the R_out reading
+--------------------------------
+
+The stacks bench reads R_out from a 1 Hz AC run. benches/studies/stack_rout_check.sp
+compares that reading with the slope of a DC sweep of 20 mV on the schematic of
+stack_n_unit at tt, with tolerances tight enough to resolve the slope::
+
+   ngspice -b -D ngbehavior=hsa benches/studies/stack_rout_check.sp
+
+It printed 150.67 MOhm from the AC run and 150.67 MOhm from the DC slope, and the
+extracted netlist gave 150.33 MOhm in the stacks bench at tt.
+
+Run
+---
+
+The figures above come from ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of
+commit fd9c17e with signoff 1.6c, which ends in ``153 passed, 0 failed`` and
+``SIGNOFF PASS primitives``. The whole CI run took 20 s on this machine's 8 cores
+and 27 s under ``taskset -c 0,1``.

@@ -29,6 +29,11 @@ X5 a5 b5 a5 a5 0 0 pair_n_f4_l0p5_abab
 E5 e5 0 a5 0 1
 V5 e5 b5 0
 
+I11 vdd a11 10u
+X11 a11 b11 a11 a11 0 0 pair_n_f2_l0p15_w0p42
+E11 e11 0 a11 0 1
+V11 e11 b11 0
+
 * pfet pairs, the same from the supply down
 I6 a6 0 10u
 X6 a6 b6 a6 a6 vdd vdd pair_p_f2_l0p5
@@ -54,6 +59,11 @@ I10 a10 0 10u
 X10 a10 b10 a10 a10 vdd vdd pair_p_f4_l4_abab
 E10 e10 0 a10 0 1
 V10 b10 e10 0
+
+I12 a12 0 10u
+X12 a12 b12 a12 a12 vdd vdd pair_p_f2_l0p35_w0p42
+E12 e12 0 a12 0 1
+V12 b12 e12 0
 
 .control
 op
@@ -86,6 +96,12 @@ echo "pair_p_f4_l4"
 echo "copy_err_pct = $&err"
 let err = 100 * abs(i(v10) / 10u - 1)
 echo "pair_p_f4_l4_abab"
+echo "copy_err_pct = $&err"
+let err = 100 * abs(i(v11) / 10u - 1)
+echo "pair_n_f2_l0p15_w0p42"
+echo "copy_err_pct = $&err"
+let err = 100 * abs(i(v12) / 10u - 1)
+echo "pair_p_f2_l0p35_w0p42"
 echo "copy_err_pct = $&err"
 .endc
 .end

@@ -11,11 +11,12 @@
 # Plan a row. The spec dict holds:
 #   cell type l w          name, n or p, gate length and finger width in um
 #   sequence regions       finger devices (DUM for a dummy) and region nets
-#   gates                  device -> {net side}, side bottom or top; dummies are added
+#   gates                  device -> {net side}, side bottom or top (not for dummies)
 #   bottom top             region nets on the buses below and above, from the row out
 #   body rail ports        body net, the dummies' rail net, port order
 # The result adds shapes {layer x0 y0 x1 y1}, labels {net layer x0 y0 x1 y1},
-# fingers {device drain source} and the bounding box, all in nm.
+# fingers {device left right} (the region nets on each side) and the bounding box,
+# all in nm.
 proc swing::plan_row {spec} {
     dict with spec {}
     set L [nm $l]
@@ -148,15 +149,17 @@ proc swing::plan_row {spec} {
         lappend shapes [list li $p0 [expr {$yc - $cut / 2 - $lienc}] $p1 [expr {$yc + $cut / 2 + $lienc}]]
 
         if {$device eq "DUM"} {
-            # own pad, and li over to the rail strap on the outer side
+            # Own pad, and li over to the rail strap on the outer side. The link is as
+            # tall as the pad, because at short L a narrower one leaves a notch between
+            # strap and pad under the li spacing.
             lappend shapes [list poly $pad0 [expr {$yc - $barheight / 2}] $pad1 [expr {$yc + $barheight / 2}]]
             set outer_region [expr {$i < $count / 2 ? $i : $i + 1}]
             if {[lindex $regions $outer_region] ne $rail || $rail ni $bottom} {
                 error "$cell: dummy at finger $i does not sit beside its rail $rail on a bottom bus"
             }
             lassign [lindex $contacts $outer_region] c0 c1
-            lappend shapes [list li [expr {min($c0, $p0)}] [expr {$yc - $cut / 2}] \
-                [expr {max($c1, $p1)}] [expr {$yc + $cut / 2}]]
+            lappend shapes [list li [expr {min($c0, $p0)}] [expr {$yc - $cut / 2 - $lienc}] \
+                [expr {max($c1, $p1)}] [expr {$yc + $cut / 2 + $lienc}]]
         } else {
             set net [lindex [dict get $gates $device] 0]
             dict lappend barx $net [list $side $pad0 $pad1 $p0 $p1 $yc]

@@ -71,6 +71,14 @@ benches stand in because the cells hold no logic.
      - ABAB pfet pair, 4 fingers a device, L 4
      - 43.45 x 7.26
      - 315.4
+   * - pair_n_f2_l0p15_w0p42
+     - ABBA nfet pair at the smallest size, 2 fingers of 0.42 um a device, L 0.15
+     - 4.12 x 3.5
+     - 15.8
+   * - pair_p_f2_l0p35_w0p42
+     - ABBA pfet pair at the smallest size, 2 fingers of 0.42 um a device, L 0.35
+     - 4.68 x 3.68
+     - 17.2
    * - stack_n_unit
      - nfet W 32 L 4 (8 fingers) under a cascode of twice its W/L
      - 111.57 x 7.08
@@ -89,6 +97,16 @@ benches stand in because the cells hold no logic.
      - 439.7
 
 Sizes are those of the committed LEF, and areas are signoff's ``area_um2``.
+
+The two smallest pairs guard the short-L end of the row. Below an L of about
+0.4 um the li link from a dummy's gate pad to its rail strap used to be narrower
+than the pad, which left a notch under the li spacing (li.3) that Magic's full
+rules flagged, and the link is now as tall as the pad. Run on the old link, with
+these two cells in the grid, signoff's drc check failed (14 of its 18 items
+passed). The stacks are not
+drawn at short L in the grid, because the library's stacks are long-channel bias
+devices: a stack at L 0.15 gives R_out x I of about 14 V, far under the stack's
+own row, and a short-L pair exercises the same dummy code.
 The unit stacks are long and thin (the pfet unit is 48 fingers and two dummies in
 one row). That is what a single diffusion gives. The mirror arrays fold their
 devices into rows.
@@ -155,7 +173,7 @@ R_out figures are the cell's and not the generator's.
 
 The quarter stacks give the same R_out x I as their units at every corner, as they
 must at equal current density. The worst pair copy error is 0.00095 % (nfet, L 0.5,
-ss_hot_low), against the 0.1 % row.
+ss_hot_low), against the 0.1 % row. The smallest pairs give at most 0.00014 %.
 
 The ABBA pairs show a small copy error that the ABAB pairs do not (about 1e-3 %
 against 1e-10 % at ss_hot_low). In ABBA both end dummies sit on A's drain, so their
@@ -181,6 +199,8 @@ Run
 ---
 
 The figures above come from ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of
-commit fd9c17e with signoff 1.6c, which ends in ``153 passed, 0 failed`` and
-``SIGNOFF PASS primitives``. The whole CI run took 20 s on this machine's 8 cores
-and 27 s under ``taskset -c 0,1``.
+commit 498288b with signoff 1.6c, which ends in ``153 passed, 0 failed`` and
+``SIGNOFF PASS primitives``. The whole CI run took 19 s on this machine's 8 cores
+and 32 s under ``taskset -c 0,1``. The R_out cross-check was run on the schematic
+of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
+the li of the dummy links changed in the layout.

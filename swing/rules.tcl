@@ -82,9 +82,3 @@ proc swing::nm {um} {
 proc swing::rulenm {name} {
     return [nm [rule $name]]
 }
-
-# Round up to the manufacturing grid, in nm
-proc swing::ongrid {value} {
-    set step [rulenm grid]
-    return [expr {(($value + $step - 1) / $step) * $step}]
-}

@@ -19,11 +19,16 @@ make test     # runs the tests and signoff on every configuration in signoff/
 `make test` ends with the line `N passed, M failed`. A failed test that stands in
 tests/misses.txt is a listed miss: it is counted and printed, but does not fail the run.
 
-The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib, and
-`signoff`, the project's sign-off. Each `signoff run` prints its verdict on its last
-line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything
-that failed is listed in signoff/pending with its reason; such a configuration is not
-signed off. signoff/pending is the list of what is not built or not met yet.
+The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib,
+valgrind, patch, and `signoff`, the project's sign-off. Each `signoff run` prints its
+verdict on its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in signoff/pending with its reason; such
+a configuration is not signed off. signoff/pending is the list of what is not built or not met yet.
+
+LEF is written with Magic's plain `lef write`, so pins and obstructions are given layer
+by layer. The `-hide` option reads uninitialised memory in Magic 8.3.629 and can crash
+a build at random, so the tests write the LEF of every built cell again under
+valgrind and fail on any memory error (doc/lef_memory.rst).
 
 ## Using the library
 
@@ -70,5 +75,5 @@ row has its body tap stripe along its length.
 | benches/ | ngspice decks |
 | lef/ | committed LEF, renewed with `make lef` |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | design review |
+| doc/ | design review, primitive report, LEF memory report |
 | tests/ | tcltest files, tests/cases (our inputs), tests/faults (planted bugs) |

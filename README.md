@@ -23,7 +23,8 @@ The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib,
 valgrind, patch, and `signoff`, the project's sign-off. Each `signoff run` prints its
 verdict on its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in signoff/pending with its reason; such
-a configuration is not signed off. signoff/pending is the list of what is not built or not met yet.
+a configuration is not signed off. signoff/pending is the list of what is not built or
+not met yet.
 
 LEF is written with Magic's plain `lef write`, so pins and obstructions are given layer
 by layer. The `-hide` option reads uninitialised memory in Magic 8.3.629 and can crash

@@ -2,7 +2,9 @@
 
 namespace eval swing {
     # Lower layers first, so that a contact lands on what it joins
-    variable paint_order {nwell ndiff pdiff psd nsd poly li ndc pdc psc nsc pc m1 mcon}
+    variable paint_order {dnwell nwell ndiff pdiff psd nsd poly li ndc pdc psc nsc pc m1 mcon m2 via1}
+    # Magic's names of the layers a label may sit on
+    variable label_layers {li locali m1 metal1 m2 metal2}
 }
 
 proc swing::in_magic {} {
@@ -61,19 +63,24 @@ proc swing::draw {plan dir} {
         }
     }
 
+    # A port labelled on several pieces of metal is one port with several pins
+    variable label_layers
     set index 0
     foreach port [dict get $plan ports] {
         incr index
         set found 0
         foreach label [dict get $plan labels] {
             lassign $label net layer x0 y0 x1 y1
-            if {$net eq $port} {
-                box_nm $x0 $y0 $x1 $y1
-                label $net c metal1
-                port make $index
-                set found 1
-                break
+            if {$net ne $port} {
+                continue
             }
+            if {![dict exists $label_layers $layer]} {
+                error "$cell: port $port is labelled on $layer, which is no metal"
+            }
+            box_nm $x0 $y0 $x1 $y1
+            label $net c [dict get $label_layers $layer]
+            port make $index
+            set found 1
         }
         if {!$found} {
             error "$cell: port $port has no metal to carry its label"

@@ -1,0 +1,1 @@
+# Common-centroid mirror arrays: placement in plain Tcl, then rows of fingers with dummy rows

@@ -3,6 +3,8 @@
 # Each spec entry is {name kind arguments}. Kinds:
 #   enum  {value ...}
 #   int   {least greatest}
+#   ratio {least greatest}   whole parts of at least 1 joined by colons; the limits
+#                            count the parts
 #   um    {least greatest}   a length in um on the manufacturing grid;
 #                            a least of "lmin" or "wmin" is the device's own
 # Every parameter is required. The first fault found stops the cell with a message
@@ -66,6 +68,28 @@ proc swing::check_value {cell name kind limits value values} {
                 error "$cell: parameter $name: $value is over the greatest allowed, $greatest"
             }
             return $value
+        }
+        ratio {
+            # whole numbers joined by colons, as in 1:1:4:1
+            if {![regexp {^[0-9]+(:[0-9]+)+$} $value]} {
+                error "$cell: parameter $name: \"$value\" is not a ratio of whole numbers such as 1:4"
+            }
+            lassign $limits least greatest
+            set parts {}
+            foreach part [split $value :] {
+                scan $part %d part
+                if {$part < 1} {
+                    error "$cell: parameter $name: every part of $value must be at least 1"
+                }
+                lappend parts $part
+            }
+            if {[llength $parts] < $least} {
+                error "$cell: parameter $name: $value has [llength $parts] parts, under the least allowed, $least"
+            }
+            if {[llength $parts] > $greatest} {
+                error "$cell: parameter $name: $value has [llength $parts] parts, over the greatest allowed, $greatest"
+            }
+            return $parts
         }
         um {
             if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {

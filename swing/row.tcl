@@ -14,10 +14,19 @@
 #   gates                  device -> {net side}, side bottom or top (not for dummies)
 #   bottom top             region nets on the buses below and above, from the row out
 #   body rail ports        body net, the dummies' rail net, port order
+# and may hold, for rows that are stacked into an array:
+#   risers                 1: every gate gets its own pad and an li riser to its net's
+#                          bus, named in bottom or top, so that any number of gate
+#                          nets can share a side
+#   fullbus                1: every bus runs the whole row, to meet vertical trunks
+#   well                   0: a p row draws no n-well, because the array draws one
 # The result adds shapes {layer x0 y0 x1 y1}, labels {net layer x0 y0 x1 y1},
 # fingers {device left right} (the region nets on each side) and the bounding box,
 # all in nm.
 proc swing::plan_row {spec} {
+    set risers 0
+    set fullbus 0
+    set well 1
     dict with spec {}
     set L [nm $l]
     set W [nm $w]
@@ -160,6 +169,20 @@ proc swing::plan_row {spec} {
             lassign [lindex $contacts $outer_region] c0 c1
             lappend shapes [list li [expr {min($c0, $p0)}] [expr {$yc - $cut / 2 - $lienc}] \
                 [expr {max($c1, $p1)}] [expr {$yc + $cut / 2 + $lienc}]]
+        } elseif {$risers} {
+            set net [lindex [dict get $gates $device] 0]
+            if {![dict exists $busy $net]} {
+                error "$cell: gate net $net has no bus"
+            }
+            set y [dict get $busy $net]
+            lappend shapes [list poly $pad0 [expr {$yc - $barheight / 2}] $pad1 [expr {$yc + $barheight / 2}]]
+            if {$side eq "bottom"} {
+                lappend shapes [list li $p0 [expr {$y - $cut / 2}] $p1 [expr {$yc + $cut / 2 + $lienc}]]
+            } else {
+                lappend shapes [list li $p0 [expr {$yc - $cut / 2 - $lienc}] $p1 [expr {$y + $cut / 2}]]
+            }
+            lappend shapes [list mcon $p0 [expr {$y - $cut / 2}] $p1 [expr {$y + $cut / 2}]]
+            dict lappend stripes $net [list $p0 $p1]
         } else {
             set net [lindex [dict get $gates $device] 0]
             dict lappend barx $net [list $side $pad0 $pad1 $p0 $p1 $yc]
@@ -189,13 +212,18 @@ proc swing::plan_row {spec} {
         lappend labels [list $net {*}$bus]
     }
 
-    # Region buses
+    # Region and riser buses
     dict for {net spans} $stripes {
         set c0 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]]
         set c1 [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]]
         set y [dict get $busy $net]
-        set bus [list m1 [expr {$c0 - $m1enc}] [expr {$y - $busheight / 2}] \
-            [expr {$c1 + $m1enc}] [expr {$y + $busheight / 2}]]
+        set b0 [expr {$c0 - $m1enc}]
+        set b1 [expr {$c1 + $m1enc}]
+        if {$fullbus} {
+            set b0 [expr {min($b0, 0)}]
+            set b1 [expr {max($b1, $length)}]
+        }
+        set bus [list m1 $b0 [expr {$y - $busheight / 2}] $b1 [expr {$y + $busheight / 2}]]
         lappend shapes $bus
         lappend labels [list $net {*}$bus]
     }
@@ -226,7 +254,7 @@ proc swing::plan_row {spec} {
     }
 
     # The whole p row and its tap sit in one n-well
-    if {$type eq "p"} {
+    if {$type eq "p" && $well} {
         set well [rulenm difftap.8]
         lappend shapes [list nwell -$well [expr {$tapy - $taphalf - $well}] \
             [expr {$length + $well}] [expr {$W + $well}]]
@@ -250,6 +278,7 @@ proc swing::plan_row {spec} {
     dict set spec shapes $shapes
     dict set spec labels $labels
     dict set spec fingers $fingers
+    dict set spec gatex $gatex
     dict set spec bbox [list $x0 $y0 $x1 $y1]
     dict set spec tapy $tapy
     return $spec

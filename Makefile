@@ -11,21 +11,27 @@ SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef clean
+.PHONY: all test lef check-structure clean
 
 all: build/.cells
 
 build/.cells: $(SWING) cells/build.tcl cells/primitives.txt
 	rm -rf build/mag build/spice build/lef
 	mkdir -p build
-	$(MAGIC) cells/build.tcl > build/cells.log 2>&1 || { tail -20 build/cells.log; exit 1; }
-	@tail -1 build/cells.log
+	$(MAGIC) cells/build.tcl < /dev/null > build/cells.log 2>&1 || { tail -20 build/cells.log; exit 1; }
+	@grep '^build: [0-9]* cells drawn$$' build/cells.log || { tail -20 build/cells.log; exit 1; }
 	touch $@
 
 # Renew the committed LEF from a fresh build
 lef: build/.cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
+
+# Guard rings, dummy rows and end dummies of every built cell
+check-structure: build/.cells
+	$(MAGIC) cells/structure.tcl < /dev/null > build/structure.log 2>&1; status=$$?; \
+	grep '^structure:' build/structure.log; \
+	[ $$status -eq 0 ] && grep -q '^structure: [0-9]* cells, no findings$$' build/structure.log
 
 test: all
 	tclsh tests/run.tcl

@@ -7,14 +7,13 @@ package require swing
 set root [pwd]
 swing::output [file join $root build mag] [file join $root build spice]
 
-set grid [open [file join $root cells primitives.txt]]
 set cells {}
-while {[gets $grid line] >= 0} {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} {
-        continue
-    }
-    set parameters [lassign $line cell primitive]
+if {[catch {swing::read_grid [file join $root cells primitives.txt]} grid]} {
+    puts stderr "build: $grid"
+    exit 1
+}
+foreach entry $grid {
+    lassign $entry cell primitive parameters
     if {[catch {swing::$primitive $cell {*}$parameters} message]} {
         puts stderr "build: $message"
         exit 1
@@ -22,7 +21,6 @@ while {[gets $grid line] >= 0} {
     swing::write_lef $cell [file join $root build lef] "cells/build.tcl from cells/primitives.txt"
     lappend cells $cell
 }
-close $grid
 
 puts "build: [llength $cells] cells drawn"
 exit 0

@@ -169,7 +169,7 @@ proc swing::plan_mirror_array {cell args} {
     set units [array_units $cell $ratio $fingers]
     set count [expr {2 * [tcl::mathop::+ {*}$units]}]
     if {$count > 512} {
-        error "$cell: parameter ratio: $ratio at $fingers fingers makes $count fingers, over the greatest allowed, 512"
+        error "$cell: parameter ratio: [join $ratio :] at $fingers fingers makes $count fingers, over the greatest allowed, 512"
     }
     set pattern [array_pattern $cell $units $rows]
 
@@ -210,7 +210,10 @@ proc swing::plan_mirror_array {cell args} {
         body B rail S fullbus 1 well 0]]
     set plans [list $dummy {*}$plans $dummy]
 
-    # Stack the rows, li spacing apart
+    # Stack the rows, li spacing apart. A device row without the last devices lacks
+    # their top buses, so every device row takes the tallest one's height to keep
+    # the row pitch even.
+    set tallest [tcl::mathfunc::max {*}[lmap plan [lrange $plans 1 end-1] {lindex [dict get $plan bbox] 3}]]
     set gap [rulenm li.3]
     set shapes {}
     set buses {}
@@ -219,6 +222,9 @@ proc swing::plan_mirror_array {cell args} {
     set row 0
     foreach plan $plans {
         lassign [dict get $plan bbox] x0 y0 x1 y1
+        if {$row > 0 && $row < [llength $plans] - 1} {
+            set y1 $tallest
+        }
         set dy [expr {$top eq "" ? -$y0 : $top + $gap - $y0}]
         set top [expr {$y1 + $dy}]
         lappend shapes {*}[move_shapes [dict get $plan shapes] $dy]

@@ -1,1 +1,442 @@
-# The structure check: guard rings, dummy rows and end dummies of the built cells
+# The structure check: guard rings, dummy rows and end dummies of the built cells.
+# Extraction sees neither a guard ring nor a dummy, so the check reads the geometry
+# of each saved cell for rings, and the devices of Magic's extraction for dummies.
+# What each cell must have follows from its line in the grid, never from the drawing
+# code. The geometry and device rules are plain Tcl; loading, extraction and the
+# net of a ring need Magic.
+
+namespace eval swing {
+    # Tap layers of each ring kind, under Magic's names in a .mag
+    variable ring_layers {
+        ptap {psubdiff psubdiffcont}
+        ntap {nsubdiff nsubdiffcont}
+        dnw  {nsubdiff nsubdiffcont}
+    }
+    variable ring_names {ptap "p-tap ring" ntap "n-well ring" dnw "n-well ring over deep n-well"}
+}
+
+# Cells of a grid file as {cell primitive parameters}, in order
+proc swing::read_grid {path} {
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    set grid {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count < 2 || $count % 2} {
+            error "$path: line $number is not a cell, a primitive and parameter pairs"
+        }
+        set parameters [lassign $line cell primitive]
+        lappend grid [list $cell $primitive $parameters]
+    }
+    return $grid
+}
+
+# Paint of a saved cell as a dict layer -> {{x0 y0 x1 y1} ...} in Magic's internal
+# units. A file that is not a whole sky130A cell is an error.
+proc swing::read_mag {path} {
+    if {![file exists $path]} {
+        error "no layout at $path"
+    }
+    set in [open $path]
+    set lines [split [string trimright [read $in] \n] \n]
+    close $in
+    if {[lindex $lines 0] ne "magic" || "tech sky130A" ni $lines} {
+        error "$path is not a sky130A Magic cell"
+    }
+    if {[lindex $lines end] ne "<< end >>"} {
+        error "$path is cut short: it does not end with << end >>"
+    }
+    set rects [dict create]
+    set section ""
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            continue
+        }
+        switch -- $section {
+            "" {
+                if {![regexp {^(magic|tech \S+|magscale \d+ \d+|timestamp \d+)$} $line]} {
+                    error "$path: line $number: unexpected header \"$line\""
+                }
+            }
+            checkpaint - labels - properties - end {
+            }
+            default {
+                if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]
+                        || $x0 >= $x1 || $y0 >= $y1} {
+                    error "$path: line $number: \"$line\" is not a rectangle of $section"
+                }
+                dict lappend rects $section [list $x0 $y0 $x1 $y1]
+            }
+        }
+    }
+    return $rects
+}
+
+# Devices of a Magic .ext file as {x y gate source drain}, the point inside the gate
+proc swing::read_ext_devices {path} {
+    if {![file exists $path]} {
+        error "no extraction at $path"
+    }
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    set devices {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string match "device *" $line]} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            error "$path: line $number is not a device"
+        }
+        set words [lrange $line 3 end]
+        lassign $words x y
+        set rest [lrange $words 4 end]
+        while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
+            set rest [lrange $rest 1 end]
+        }
+        # substrate, then name, length and attributes of gate, source and drain
+        if {[llength $rest] < 10 || ![string is integer -strict $x] || ![string is integer -strict $y]} {
+            error "$path: line $number: a device without a place, gate, source and drain"
+        }
+        lappend devices [list $x $y [lindex $rest 1] [lindex $rest 4] [lindex $rest 7]]
+    }
+    return $devices
+}
+
+# Finger rows: devices grouped by the height of their gate, bottom row first, and each
+# row from the left
+proc swing::device_rows {devices} {
+    set rows [dict create]
+    foreach device $devices {
+        dict lappend rows [lindex $device 1] $device
+    }
+    set result {}
+    foreach y [lsort -integer [dict keys $rows]] {
+        lappend result [lsort -integer -index 0 [dict get $rows $y]]
+    }
+    return $result
+}
+
+# A dummy has its gate on the rail, and sits beside the rail on at least one side, so
+# it is held off
+proc swing::is_dummy {device rail} {
+    lassign $device x y gate source drain
+    return [expr {$gate eq $rail && ($source eq $rail || $drain eq $rail)}]
+}
+
+# Missing end dummies in every row, and, where rows of dummies are asked for, a
+# missing dummy row at the bottom or the top
+proc swing::dummy_findings {rows rail dummy_rows} {
+    set findings {}
+    if {[llength $rows] == 0} {
+        return [list "no transistors"]
+    }
+    set number 0
+    foreach row $rows {
+        incr number
+        if {![is_dummy [lindex $row 0] $rail]} {
+            lappend findings "finger row $number has no end dummy on the left"
+        }
+        if {![is_dummy [lindex $row end] $rail]} {
+            lappend findings "finger row $number has no end dummy on the right"
+        }
+    }
+    if {$dummy_rows} {
+        foreach {side row} [list bottom [lindex $rows 0] top [lindex $rows end]] {
+            foreach device $row {
+                if {![is_dummy $device $rail]} {
+                    lappend findings "no dummy row at the $side: the $side finger row holds devices"
+                    break
+                }
+            }
+        }
+        if {[llength $rows] < 3} {
+            lappend findings "[llength $rows] finger rows, so no device row lies between two dummy rows"
+        }
+    }
+    return [lsort -unique $findings]
+}
+
+# Groups of rectangles that touch along an edge or overlap, as Magic joins paint
+proc swing::components {rects} {
+    set count [llength $rects]
+    set parent {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend parent $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $rects $i] a0 b0 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $rects $j] c0 d0 c1 d1
+            set xo [expr {min($a1, $c1) - max($a0, $c0)}]
+            set yo [expr {min($b1, $d1) - max($b0, $d0)}]
+            if {($xo > 0 && $yo >= 0) || ($xo >= 0 && $yo > 0)} {
+                set ri $i
+                while {[lindex $parent $ri] != $ri} { set ri [lindex $parent $ri] }
+                set rj $j
+                while {[lindex $parent $rj] != $rj} { set rj [lindex $parent $rj] }
+                if {$ri != $rj} {
+                    lset parent $rj $ri
+                }
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        set root $i
+        while {[lindex $parent $root] != $root} { set root [lindex $parent $root] }
+        dict lappend groups $root [lindex $rects $i]
+    }
+    return [dict values $groups]
+}
+
+proc swing::rects_bbox {rects} {
+    lassign [lindex $rects 0] x0 y0 x1 y1
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x0 [expr {min($x0, $a)}]
+        set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]
+        set y1 [expr {max($y1, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Whether the rectangles shut the point in: a flood from outside their bounding box,
+# over a grid cut at every rectangle edge, must not reach the point.
+proc swing::encloses {rects point} {
+    lassign $point px py
+    lassign [rects_bbox $rects] x0 y0 x1 y1
+    if {$px <= $x0 || $px >= $x1 || $py <= $y0 || $py >= $y1} {
+        return 0
+    }
+    set xs [list [expr {$x0 - 1}] [expr {$x1 + 1}] $px]
+    set ys [list [expr {$y0 - 1}] [expr {$y1 + 1}] $py]
+    foreach rect $rects {
+        lassign $rect a b c d
+        lappend xs $a $c
+        lappend ys $b $d
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    set xindex [dict create]
+    set i 0
+    foreach x $xs { dict set xindex $x $i; incr i }
+    set yindex [dict create]
+    set i 0
+    foreach y $ys { dict set yindex $y $i; incr i }
+
+    # Cells of the cut grid, blocked where a rectangle covers them
+    set blocked [lrepeat [expr {$nx * $ny}] 0]
+    foreach rect $rects {
+        lassign $rect a b c d
+        for {set i [dict get $xindex $a]} {$i < [dict get $xindex $c]} {incr i} {
+            for {set j [dict get $yindex $b]} {$j < [dict get $yindex $d]} {incr j} {
+                lset blocked [expr {$j * $nx + $i}] 1
+            }
+        }
+    }
+
+    # The cell just above and right of the point, which is free when nothing covers it
+    set target [expr {[dict get $yindex $py] * $nx + [dict get $xindex $px]}]
+    if {[lindex $blocked $target]} {
+        return 0
+    }
+    set seen $blocked
+    set queue [list 0]
+    lset seen 0 1
+    while {[llength $queue]} {
+        set next {}
+        foreach cell $queue {
+            if {$cell == $target} {
+                return 0
+            }
+            set i [expr {$cell % $nx}]
+            set j [expr {$cell / $nx}]
+            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                set a [expr {$i + $di}]
+                set b [expr {$j + $dj}]
+                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
+                    continue
+                }
+                set index [expr {$b * $nx + $a}]
+                if {![lindex $seen $index]} {
+                    lset seen $index 1
+                    lappend next $index
+                }
+            }
+        }
+        set queue $next
+    }
+    return 1
+}
+
+# The ring around a point among the tap rectangles: {closed RECTS}, {open RECTS} for a
+# group whose bounding box surrounds the point but lets it out, or {missing {}}
+proc swing::find_ring {rects point} {
+    lassign $point px py
+    set open {}
+    foreach group [components $rects] {
+        lassign [rects_bbox $group] x0 y0 x1 y1
+        if {$px <= $x0 || $px >= $x1 || $py <= $y0 || $py >= $y1} {
+            continue
+        }
+        if {[encloses $group $point]} {
+            return [list closed $group]
+        }
+        set open $group
+    }
+    if {$open ne ""} {
+        return [list open $open]
+    }
+    return {missing {}}
+}
+
+# What a cell of the grid must carry: {ring net dummy_rows end_dummies}. The
+# dummies of every primitive sit on the source rail S.
+proc swing::structure_rules {cell primitive parameters} {
+    switch -- $primitive {
+        pair - cascode_stack {
+            return {none {} 0 1}
+        }
+        mirror_array {
+            if {![dict exists $parameters ring]} {
+                error "$cell: the grid gives no ring for the mirror array"
+            }
+            set ring [dict get $parameters ring]
+            set net [expr {$ring eq "dnw" ? "NW" : "B"}]
+            return [list $ring $net 1 1]
+        }
+        guard_ring {
+            foreach key {kind net} {
+                if {![dict exists $parameters $key]} {
+                    error "$cell: the grid gives no $key for the guard ring"
+                }
+            }
+            return [list [dict get $parameters kind] [dict get $parameters net] 0 0]
+        }
+        default {
+            error "$cell: the structure check has no rules for the primitive $primitive"
+        }
+    }
+}
+
+# Labels on the net of the paint at a point, through every conducting layer
+proc swing::net_labels {x y} {
+    select clear
+    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+    select net
+    set labels [lsort -unique [lmap label [lindex [what -list] 1] {lindex $label 0}]]
+    select clear
+    return $labels
+}
+
+# Findings of one built cell, each a sentence without the cell's name
+proc swing::check_cell {cell primitive parameters mag_dir work_dir} {
+    variable ring_layers
+    variable ring_names
+    lassign [structure_rules $cell $primitive $parameters] ring net dummy_rows end_dummies
+    set rects [read_mag [file join $mag_dir $cell.mag]]
+    set findings {}
+
+    # Devices from Magic's extraction
+    load [file join $mag_dir $cell] -silent
+    units internal
+    snap internal
+    file mkdir $work_dir
+    extract path $work_dir
+    extract no all
+    extract all
+    set devices [read_ext_devices [file join $work_dir $cell.ext]]
+    if {$end_dummies} {
+        lappend findings {*}[dummy_findings [device_rows $devices] S $dummy_rows]
+    }
+
+    # The ring must shut in a channel, which no tap covers, or the middle of a ring cell
+    if {$ring ne "none"} {
+        set gates {}
+        foreach layer {nmos pmos} {
+            if {[dict exists $rects $layer]} {
+                lappend gates {*}[dict get $rects $layer]
+            }
+        }
+        if {[llength $gates]} {
+            lassign [lindex $gates 0] x0 y0 x1 y1
+            set inside "the devices"
+        } else {
+            lassign [rects_bbox [concat {*}[dict values $rects]]] x0 y0 x1 y1
+            set inside "the middle of the cell"
+        }
+        set point [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+        set taps {}
+        foreach layer [dict get $ring_layers $ring] {
+            if {[dict exists $rects $layer]} {
+                lappend taps {*}[dict get $rects $layer]
+            }
+        }
+        set name [dict get $ring_names $ring]
+        lassign [find_ring $taps $point] state group
+        switch -- $state {
+            missing {
+                lappend findings "no $name around $inside"
+            }
+            open {
+                lappend findings "the $name is open: it does not close around $inside"
+            }
+            closed {
+                lassign [lindex $group 0] x y
+                set labels [net_labels $x $y]
+                if {$net ni $labels} {
+                    set on [expr {[llength $labels] ? "on [join $labels {, }]" : "on no labelled net"}]
+                    lappend findings "the $name is $on, not on $net"
+                }
+            }
+        }
+        if {$ring eq "dnw"} {
+            set covered 0
+            if {[dict exists $rects dnwell]} {
+                lassign $point px py
+                foreach rect [dict get $rects dnwell] {
+                    lassign $rect a b c d
+                    if {$px > $a && $px < $c && $py > $b && $py < $d} {
+                        set covered 1
+                    }
+                }
+            }
+            if {!$covered} {
+                lappend findings "no deep n-well under the inside of the ring"
+            }
+        }
+    }
+    return $findings
+}
+
+# Every cell of a grid, each finding as "CELL: sentence". A cell that cannot be read,
+# loaded or extracted is a finding of its own.
+proc swing::check_structure {grid mag_dir work_dir} {
+    set findings {}
+    foreach entry $grid {
+        lassign $entry cell primitive parameters
+        if {[catch {check_cell $cell $primitive $parameters $mag_dir [file join $work_dir $cell]} found]} {
+            set found [string map [list "$cell: " ""] $found]
+            lappend findings "$cell: cannot be checked: $found"
+            continue
+        }
+        foreach finding $found {
+            lappend findings "$cell: $finding"
+        }
+    }
+    return $findings
+}

@@ -76,5 +76,5 @@ row has its body tap stripe along its length.
 | benches/ | ngspice decks |
 | lef/ | committed LEF, renewed with `make lef` |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | design review, primitive report, LEF memory report |
+| doc/ | design review, primitive report, LEF memory report, matching report |
 | tests/ | tcltest files, tests/cases (our inputs), tests/faults (planted bugs) |

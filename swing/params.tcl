@@ -5,6 +5,7 @@
 #   int   {least greatest}
 #   um    {least greatest}   a length in um on the manufacturing grid;
 #                            a least of "lmin" or "wmin" is the device's own
+#   name  {}                 a net name: a letter, then letters, digits or underscores
 # Every parameter is required. The first fault found stops the cell with a message
 # that names the cell and the parameter.
 proc swing::parse_params {cell spec arguments} {
@@ -72,9 +73,9 @@ proc swing::check_value {cell name kind limits value values} {
                 error "$cell: parameter $name: \"$value\" is not a number"
             }
             lassign $limits least greatest
-            set type [dict get $values type]
             set what "least allowed"
             if {$least in {lmin wmin}} {
+                set type [dict get $values type]
                 set what "[device $type model] minimum"
                 set least [device $type $least]
             }
@@ -87,6 +88,12 @@ proc swing::check_value {cell name kind limits value values} {
             set step [rulenm grid]
             if {abs($value * 1000.0 - round($value * 1000.0 / $step) * $step) > 1e-6} {
                 error "$cell: parameter $name: $value um is off the [rule grid] um grid"
+            }
+            return $value
+        }
+        name {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                error "$cell: parameter $name: \"$value\" is not a net name (a letter, then letters, digits or underscores)"
             }
             return $value
         }

@@ -41,6 +41,15 @@ namespace eval swing {
         nwell.1         0.84
         LU.2            15.0
         LU.3            15.0
+
+        difftap.9       0.34
+        difftap.11      0.13
+        nwell.2a        1.27
+        nwell.5         0.4
+        nwell.6         1.03
+        nwell.7         4.5
+        dnwell.2        3.0
+        dnwell.3        6.3
     }
 
     # Device limits from the kit's model bins, with their drawn layers in Magic

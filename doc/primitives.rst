@@ -95,6 +95,18 @@ benches stand in because the cells hold no logic.
      - pfet W 16 L 4 (4 fingers) under a cascode of twice its W/L
      - 60.57 x 7.26
      - 439.7
+   * - ring_p
+     - p-tap ring on VSS around a box of 10 x 6 um
+     - 13.73 x 9.77
+     - 140.1
+   * - ring_n
+     - n-well ring with n-taps on VDD around the same box
+     - 14.23 x 10.27
+     - 146.1
+   * - ring_n_dnw
+     - the same n-well ring over the edge of a deep n-well that fills the inside
+     - 15.41 x 11.45
+     - 176.4
 
 Sizes are those of the committed LEF, and areas are signoff's ``area_um2``.
 
@@ -110,6 +122,72 @@ own row, and a short-L pair exercises the same dummy code.
 The unit stacks are long and thin (the pfet unit is 48 fingers and two dummies in
 one row). That is what a single diffusion gives. The mirror arrays fold their
 devices into rows.
+
+Guard rings
+-----------
+
+Every ring is one contacted tap wide, 0.41 um (a 0.17 um licon with 0.12 um of tap
+around it, licon.7), with li and metal 1 over the whole tap and an mcon on every
+licon. The four sides overlap at the corners. The contacts stand at a pitch of
+0.36 um, which is licon.1 plus ct.2, the wider of the two contact spacings. The ring
+is grown on each axis until both contact rows fall on that pitch from one corner
+contact to the other, so every side carries contacts at the same pitch and every
+corner has one. The pitch is far inside the 15 um of LU.2 and LU.3.
+
+The tap stands 1.45 um from the box it surrounds, plus at most half a pitch from
+that rounding (1.455 um and 1.475 um around the 10 x 6 um box of the grid). The
+figure comes from nwell.2a, because a pfet row's own n-well may lie on the box edge
+and must clear the ring's n-well by 1.27 um, and that n-well starts 0.18 um
+(difftap.10) inside the tap. Every other rule that bears asks less: ndiff or pdiff to
+tap 0.27 um (difftap.3), ndiff to n-well 0.34 um (difftap.9) and p-tap to n-well
+0.13 um (difftap.11). One clearance therefore serves every kind around every row of
+the library, and the three rings around one box share their tap, li and metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Tap
+     - Wells
+     - Outer size around 10 x 6 um
+   * - ptap
+     - psd, psc
+     - none
+     - 13.73 x 9.77
+   * - ntap
+     - nsd, nsc
+     - an n-well band 0.84 um wide (nwell.1), from 0.18 um inside the tap to 0.25 um
+       outside it
+     - 14.23 x 10.27
+   * - dnw
+     - nsd, nsc
+     - an n-well band 1.43 um wide, and a deep n-well whose edge lies 1.03 um
+       (nwell.6) outside the band's inner edge and 0.4 um (nwell.5) inside its outer
+       edge
+     - 15.41 x 11.45
+
+Magic's full rules ask for the n-well to overlap the deep n-well's edge by 0.4 um
+outside and 1.03 um inside, and the kit's rule manual gives the same two values as
+nwell.5 and nwell.6, so the dnw band is their sum. The deep n-well of ring_n_dnw is
+14.61 x 10.65 um, well over the 3 um of dnwell.2. Two more rules of the rule table
+bear on what is placed beside a dnw ring rather than on the ring itself: 6.3 um to
+another deep n-well (dnwell.3) and 4.5 um to an n-well on another net (nwell.7).
+
+An ntap ring with ``-well_inside 1`` draws its n-well as one rectangle over the band
+and the whole inside, for a pfet array whose own n-well must merge with the ring's.
+Its tap and inner box are those of the plain ntap ring.
+
+tests/ring.test draws every kind alone and around the smallest nfet and pfet pairs,
+and Magic's full rules find no error in any of them. Two cases drawn wrong on
+purpose show that the check can fail: a ring 0.5 um closer to a pfet pair than
+planned breaks nwell.2a, and a deep n-well 10 nm short of its edge breaks the
+n-well overlap rule.
+
+In signoff the rings pass drc, lvs (0 devices and 1 port), pex, lef and rebuilt.
+The original check compares only cells with devices, and prints ``fill, tap and
+other cells with no device are not compared``, so it holds no item for a ring. The
+logic check finds no output to simulate. Each ring's [[cell]] entry sets an empty
+bench, which takes away the pairs bench of the [library] defaults.
 
 Benches
 -------
@@ -200,7 +278,9 @@ Run
 
 The figures above come from ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of
 commit 498288b with signoff 1.6c, which ends in ``153 passed, 0 failed`` and
-``SIGNOFF PASS primitives``. The whole CI run took 19 s on this machine's 8 cores
+``SIGNOFF PASS primitives``. The guard rings were added at commit ce55a98, where the
+same command on a clean clone ends in ``305 passed, 0 failed`` and ``SIGNOFF PASS
+primitives``, with the figures of every earlier cell unchanged, in 40 s. The whole CI run took 19 s on this machine's 8 cores
 and 32 s under ``taskset -c 0,1``. The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.

@@ -41,6 +41,7 @@ package require swing
 swing::output ./mag ./spice
 swing::pair pair_n_f4_l4 type n fingers 4 finger_w 4 l 4 pattern ABBA
 swing::cascode_stack stack_n_unit type n fingers 8 finger_w 4 l 4 multiple 2
+swing::guard_ring ring_n_dnw kind dnw net VDD width 10 height 6
 ```
 
 Each primitive checks its parameters before drawing, stops with a message that names
@@ -51,6 +52,7 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 |---|---|---|
 | `swing::pair` | two devices with a shared source, interdigitated on one diffusion (ABBA or ABAB), an end dummy at each end | DA DB GA GB S B |
 | `swing::cascode_stack` | a mirror device and its cascode in series on one diffusion, the cascode at a whole multiple of the mirror's W/L | D GC MID G S B |
+| `swing::guard_ring` | a p-tap ring, an n-well ring with n-taps, or that n-well ring over the edge of a deep n-well that fills the inside | the ring's net |
 
 | Parameter | Meaning |
 |---|---|
@@ -60,12 +62,22 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 | l | gate length in um, from the device minimum (0.15 nfet, 0.35 pfet) to 20 |
 | pattern | ABBA or ABAB (pair) |
 | multiple | the cascode's W/L over the mirror device's, 1 to 8 (stack) |
+| kind | ptap, ntap or dnw (ring) |
+| net | the ring's net, a letter and then letters, digits or underscores (ring) |
+| width, height | the box that the ring surrounds, in um, 1 to 500 (ring) |
 
 In ABBA each letter is one finger, so a pair is common-centroid and A's drain sits at
 both ends of the row. In ABAB each letter is a pair of fingers that share a drain
 (AABB), because single fingers alternating on a shared source leave no drain of its
 own for B. Dummies have their gates and outer diffusion on the source rail, and every
 row has its body tap stripe along its length.
+
+A guard ring keeps 1.45 um or a little more between the box it surrounds and its tap,
+which clears anything the library draws, wells included (doc/primitives.rst). The
+arrays place their rings with `swing::ring_plan`, which takes the box in nm and returns
+the ring's shapes with its outer and inner boxes. Its option `-well_inside 1` spreads
+an ntap ring's n-well over the whole inside, so that a pfet array's own n-well merges
+with it.
 
 ## Layout of the repository
 

@@ -167,8 +167,11 @@ proc swing::dummy_findings {rows rail dummy_rows} {
     return [lsort -unique $findings]
 }
 
-# Groups of rectangles that touch along an edge or overlap, as Magic joins paint
+# Groups of rectangles that touch along an edge or overlap, as Magic joins paint. The
+# rectangles are swept from the left, so each is compared only with those that
+# start before it ends.
 proc swing::components {rects} {
+    set rects [lsort -integer -index 0 $rects]
     set count [llength $rects]
     set parent {}
     for {set i 0} {$i < $count} {incr i} {
@@ -178,6 +181,9 @@ proc swing::components {rects} {
         lassign [lindex $rects $i] a0 b0 a1 b1
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $rects $j] c0 d0 c1 d1
+            if {$c0 > $a1} {
+                break
+            }
             set xo [expr {min($a1, $c1) - max($a0, $c0)}]
             set yo [expr {min($b1, $d1) - max($b0, $d0)}]
             if {($xo > 0 && $yo >= 0) || ($xo >= 0 && $yo > 0)} {

@@ -15,8 +15,8 @@ set built [file join $root build mag]
 set grid [swing::read_grid [file join $root cells primitives.txt]]
 set scratch [fileutil::maketempdir -prefix swing_structure]
 
-# A Magic session runs EDIT on each cell already in DIR, saves it, and checks the
-# cells of ENTRIES in DIR. Magic stops reading a script at its first error and ends
+# A Magic session runs EDIT, when there is one, on each cell already in DIR, saves
+# it, and checks the cells of ENTRIES in DIR. Magic stops reading a script at its first error and ends
 # at the empty input, so the session prints its count of findings last.
 set session_script {package require swing
 units internal
@@ -24,7 +24,7 @@ snap internal
 set dir @DIR@
 foreach entry @ENTRIES@ {
     set cell [lindex $entry 0]
-    if {[file exists [file join $dir $cell.mag]]} {
+    if {{@EDIT@} ne "" && [file exists [file join $dir $cell.mag]]} {
         load [file join $dir $cell] -silent
         select top cell
         @EDIT@
@@ -115,7 +115,7 @@ set open_ring {
     erase
 }
 
-# Every layer over the lowest row of diffusion
+# The transistors of the lowest row, which leaves the trunks above them whole
 set erase_bottom_row {
     set rects [swing::read_mag [file join $dir $cell.mag]]
     set low [lindex [lsort -integer -index 1 [dict get $rects ndiff]] 0 1]
@@ -128,7 +128,7 @@ set erase_bottom_row {
         }
     }
     box values {*}[swing::rects_bbox $row]
-    erase
+    erase nmos,ndiff,ndiffc
 }
 
 # The left end dummy of the first device row, up to the far edge of its gate

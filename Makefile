@@ -6,12 +6,13 @@ endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export TCLLIBPATH := $(CURDIR)
+PYTHON_EXE ?= python3
 
 SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef check-structure clean
+.PHONY: all test lef check-structure check-original clean
 
 all: build/.cells
 
@@ -33,7 +34,18 @@ check-structure: build/.cells
 	grep '^structure:' build/structure.log; \
 	[ $$status -eq 0 ] && grep -q '^structure: [0-9]* cells, no findings$$' build/structure.log
 
-test: all
+# Cells with no device, which signoff's original check leaves out, against the kit
+RINGS := $(shell awk '$$2 == "guard_ring" {print $$1}' cells/primitives.txt)
+
+build/.gds: build/.cells cells/gds.tcl
+	$(MAGIC) cells/gds.tcl < /dev/null > build/gds.log 2>&1 || { tail -20 build/gds.log; exit 1; }
+	@grep '^gds: [0-9]* cells written$$' build/gds.log || { tail -20 build/gds.log; exit 1; }
+	touch $@
+
+check-original: build/.gds
+	$(PYTHON_EXE) cells/original.py $(PDK_ROOT)/sky130A $(RINGS:%=build/gds/%.gds)
+
+test: all build/.gds
 	tclsh tests/run.tcl
 
 clean:

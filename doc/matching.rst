@@ -75,5 +75,6 @@ the two netlists, because the draws fall on different instances. The values of t
 two runs, seed by seed, correlate at -0.24, so they are in effect two independent
 estimates.
 
-The guard ring still to be added around mirror_n_1_1 adds no device, so it leaves
-this bench and its bar as they are.
+The p-tap guard ring that mirror_n_1_1 carries since the rings were merged adds no
+device. The whole ``signoff run signoff/primitives.toml`` with the ring in place
+gave the same 0.793 % (see the primitive report's run section for the commit).

@@ -95,6 +95,38 @@ benches stand in because the cells hold no logic.
      - pfet W 16 L 4 (4 fingers) under a cascode of twice its W/L
      - 60.57 x 7.26
      - 439.7
+   * - mirror_n_1_1
+     - 1:1 nfet array, 8 fingers of 4 um at L 4 a device, 2 rows, p-tap ring
+     - 46.85 x 31.73
+     - 1506.3
+   * - mirror_n_1_4
+     - 1:4 nfet array, 4 fingers of 4 um at L 4 for each part, 2 rows, p-tap ring
+     - 55.49 x 31.73
+     - 1782.6
+   * - mirror_n_1_1_4_1
+     - 1:1:4:1 nfet array, 4 fingers for each part, 2 rows, p-tap ring
+     - 72.77 x 34.97
+     - 2571.8
+   * - mirror_p_1_1
+     - 1:1 pfet array, 8 fingers of 4 um at L 4 a device, 2 rows, n-well ring
+     - 47.71 x 32.59
+     - 1554.9
+   * - mirror_p_1_4
+     - 1:4 pfet array, 4 fingers for each part, 2 rows, n-well ring
+     - 56.35 x 32.59
+     - 1836.4
+   * - mirror_p_1_1_4_1
+     - 1:1:4:1 pfet array, 4 fingers for each part, 2 rows, n-well ring
+     - 73.63 x 35.83
+     - 2638.2
+   * - mirror_n_1_1_dnw
+     - mirror_n_1_1 in an isolated p-well, n-well ring over deep n-well
+     - 48.53 x 33.41
+     - 1621.4
+   * - mirror_n_1_1_bare
+     - mirror_n_1_1 without a ring
+     - 43.09 x 27.79
+     - 1209.8
    * - ring_p
      - p-tap ring on VSS around a box of 10 x 6 um
      - 13.73 x 9.77
@@ -185,9 +217,74 @@ n-well overlap rule.
 
 In signoff the rings pass drc, lvs (0 devices and 1 port), pex, lef and rebuilt.
 The original check compares only cells with devices, and prints ``fill, tap and
-other cells with no device are not compared``, so it holds no item for a ring. The
+other cells with no device are not compared``, so it holds no item for a ring.
+``make check-original`` stands in. It compares the diffusion, tap, poly and metal 1
+of each ring with every cell of the kit's libraries in each of the eight turns and
+flips, and the item stays open in signoff/pending as a fault of signoff. The
 logic check finds no output to simulate. Each ring's [[cell]] entry sets an empty
 bench, which takes away the pairs bench of the [library] defaults.
+
+Mirror arrays
+-------------
+
+A mirror array holds devices M1, M2, ... in an integer finger ratio. The unit of
+placement is two fingers of one device around a shared drain, so every unit ends on
+the common source S and units of different devices abut on one diffusion. The units
+are placed on a grid of rows in twin pairs: each unit has a twin of the same device at
+the point reflected through the centre of the grid, which puts every device's
+centroid on the array's centre. The pairs are dealt column by column, each to the
+device furthest behind its share, which spreads every device along the rows and over
+them. A device with an odd number of units needs the one place that is its own twin,
+the centre of a grid with an odd number of rows and columns, so a ratio that cannot be
+placed that way is refused with a message, not placed off-centre. The 1:1 array of the
+grid comes out as 1212 in the lower device row and 2121 in the upper one, and the
+1:1:4:1 array as 3132343 and 3432313, where each digit is a unit of that device.
+
+Each device row is a finger row of the core with an end dummy at each end. Because any
+number of gate nets share the top side, every gate has its own poly pad and an li riser
+to its net's metal 1 bus, and every bus runs the whole row. A dummy row of the same
+fingers, all tied to S, lies below and above the device rows. The rows are stacked
+0.17 um apart (li.3), at one pitch, so that the centroids hold in y as well, and
+metal 2 trunks, one a net, join each net's buses through via1 and carry the port
+labels. The plan checks that every device's centroid lies within half a finger pitch
+of the centre in both axes before anything is drawn. A pfet array sits in one n-well.
+
+The ring goes around the whole array. A p-tap or n-well ring is on the body B and is
+tied to every row's tap bus on metal 1, and the n-well ring of a pfet array spreads its
+n-well over the inside so that it merges with the array's. The dnw ring puts the nfet
+array in an isolated p-well, whose body B is apart from the ring's own port NW.
+
+The schematic has one instance a device, with its fingers in ``nf`` (``w=32 nf=8`` for
+a device of the 1:1 array), and the dummies as one shorted instance, which lvs drops on
+both sides. Magic extracts one instance a finger, each with its own mismatch draw, and
+doc/matching.rst shows that the two netlists give the same Monte Carlo sigma.
+
+Structure check
+---------------
+
+``make check-structure`` loads every built cell in Magic and reports, naming the cell:
+
+- a guard ring that is missing, open, or not on its net, for every array that asks for
+  a ring and every ring cell;
+- a deep n-well that does not lie under the inside of a dnw ring;
+- a missing dummy row below or above the device rows of an array;
+- a missing end dummy in any finger row of a pair, a stack or an array.
+
+What each cell must carry follows from its line in cells/primitives.txt. The ring is
+found among the tap shapes of its kind in the saved cell, by a flood from outside that
+must not reach a transistor channel (or the middle of a ring cell). Its net is the set
+of labels that Magic's ``select net`` reaches from the ring's tap. A dummy is a finger
+whose gate is on the source rail S and that sits beside S, read from Magic's
+extraction. A cell that is missing, cut short or garbled is a finding of its own, as
+is a primitive with no rules.
+
+tests/structure.test runs the check on the built grid and on copies of built cells
+damaged in Magic: the ring erased, the ring cut by a 0.2 um gap, the transistors of
+the bottom dummy row erased, an end dummy erased, the deep n-well erased, a ring
+declared on another net or of another kind, a garbled copy, a missing cell and an
+unknown primitive. The two [[fault]] entries guard_ring and dummy_row patch the drawing
+code so that mirror_n_1_1 loses its ring or its lower dummy row. drc, lvs and every
+bench still pass on either, and only ``make check-structure`` fails.
 
 Benches
 -------
@@ -248,6 +345,11 @@ R_out figures are the cell's and not the generator's.
      - 0.007
      - 1224.7
      - 3062
+
+The arrays bench runs M1 of every array as the diode on 10 uA a ratio part and holds
+every other drain at the diode's voltage. Its worst copy error against the ratio is
+1.0e-9 % (array_copy), because every end dummy of an array sits between two source
+regions and adds no current to a drain.
 
 The quarter stacks give the same R_out x I as their units at every corner, as they
 must at equal current density. The worst pair copy error is 0.00095 % (nfet, L 0.5,

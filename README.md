@@ -12,8 +12,10 @@ under `$PDK_ROOT` is used.
 ## Building and testing
 
 ```
-make          # draws every cell of cells/primitives.txt into build/ (layout, SPICE, LEF)
-make test     # runs the tests and signoff on every configuration in signoff/
+make                  # draws every cell of cells/primitives.txt into build/ (layout, SPICE, LEF)
+make test             # runs the tests and signoff on every configuration in signoff/
+make check-structure  # guard rings, dummy rows and end dummies of every built cell
+make check-original   # the guard rings against every cell of the kit's libraries
 ```
 
 `make test` ends with the line `N passed, M failed`. A failed test that stands in
@@ -41,6 +43,7 @@ package require swing
 swing::output ./mag ./spice
 swing::pair pair_n_f4_l4 type n fingers 4 finger_w 4 l 4 pattern ABBA
 swing::cascode_stack stack_n_unit type n fingers 8 finger_w 4 l 4 multiple 2
+swing::mirror_array mirror_n_1_4 type n ratio 1:4 fingers 4 finger_w 4 l 4 rows 2 ring ptap
 swing::guard_ring ring_n_dnw kind dnw net VDD width 10 height 6
 ```
 
@@ -52,16 +55,20 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 |---|---|---|
 | `swing::pair` | two devices with a shared source, interdigitated on one diffusion (ABBA or ABAB), an end dummy at each end | DA DB GA GB S B |
 | `swing::cascode_stack` | a mirror device and its cascode in series on one diffusion, the cascode at a whole multiple of the mirror's W/L | D GC MID G S B |
+| `swing::mirror_array` | a common-centroid array of devices M1, M2, ... in a finger ratio, folded into rows with a dummy row below and above and an end dummy at each row end, the rows joined by metal 2 trunks, with an optional guard ring | D1 ... Dn G1 ... Gn S B, and NW with a deep n-well ring |
 | `swing::guard_ring` | a p-tap ring, an n-well ring with n-taps, or that n-well ring over the edge of a deep n-well that fills the inside | the ring's net |
 
 | Parameter | Meaning |
 |---|---|
 | type | n (sky130_fd_pr__nfet_01v8) or p (sky130_fd_pr__pfet_01v8) |
-| fingers | fingers a device (pair), or of the mirror device (stack); even, 2 to 64 |
+| fingers | fingers a device (pair), of the mirror device (stack), or of a device of ratio 1 (array); even, 2 to 64 |
 | finger_w | width of one finger in um, 0.42 to 10 |
 | l | gate length in um, from the device minimum (0.15 nfet, 0.35 pfet) to 20 |
 | pattern | ABBA or ABAB (pair) |
 | multiple | the cascode's W/L over the mirror device's, 1 to 8 (stack) |
+| ratio | finger ratio of the devices, 2 to 8 whole parts joined by colons, such as 1:1:4:1 (array) |
+| rows | device rows, 1 to 8, which the array's two-finger units must fill evenly (array) |
+| ring | none, ptap or dnw for an nfet array, none or ntap for a pfet array (array) |
 | kind | ptap, ntap or dnw (ring) |
 | net | the ring's net, a letter and then letters, digits or underscores (ring) |
 | width, height | the box that the ring surrounds, in um, 1 to 500 (ring) |
@@ -72,6 +79,14 @@ both ends of the row. In ABAB each letter is a pair of fingers that share a drai
 own for B. Dummies have their gates and outer diffusion on the source rail, and every
 row has its body tap stripe along its length.
 
+A mirror array places its devices in units of two fingers around a shared drain, and
+gives every unit a twin of the same device at the point reflected through the array's
+centre, so each device's centroid lies on the centre. A ratio that cannot be placed so
+in the given rows stops the cell with a message. Every device has its own drain and
+gate, and all share the source S. The schematic writes one instance a device with all
+its fingers in `nf` (w=32 nf=8, never m=), because the kit draws one mismatch sample
+an instance.
+
 A guard ring keeps 1.45 um or a little more between the box it surrounds and its tap,
 which clears anything the library draws, wells included (doc/primitives.rst). The
 arrays place their rings with `swing::ring_plan`, which takes the box in nm and returns
@@ -79,12 +94,26 @@ the ring's shapes with its outer and inner boxes. Its option `-well_inside 1` sp
 an ntap ring's n-well over the whole inside, so that a pfet array's own n-well merges
 with it.
 
+## Checks of our own
+
+Extraction sees neither a guard ring nor a dummy, so `make check-structure` reads every
+built cell in Magic. It finds a guard ring that is missing, open or not on its net, a
+deep n-well missing under a dnw ring, a missing dummy row and a missing end dummy, and
+names the cell in each finding. What a cell must carry comes from its line in
+cells/primitives.txt, never from the drawing code. It exits non-zero on any finding,
+and the faults guard_ring and dummy_row of signoff/primitives.toml plant one of each.
+
+signoff's original check leaves out cells with no device, so `make check-original`
+compares the diffusion, tap, poly and metal 1 of the guard rings with every cell of the
+kit's libraries, in each of the eight turns and flips. The item stays open in
+signoff/pending with a reason that starts with `tool:`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives |
-| cells/ | the primitive grid, one line a cell, and the build script |
+| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, structure check |
+| cells/ | the primitive grid, one line a cell, the build script, the structure check's runner and the original check of the rings |
 | benches/ | ngspice decks |
 | lef/ | committed LEF, renewed with `make lef` |
 | signoff/ | configurations, locked limits, pending list |

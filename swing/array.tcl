@@ -135,19 +135,6 @@ proc swing::move_shapes {shapes dy} {
     }]
 }
 
-proc swing::bbox_of {shapes} {
-    set first [lindex $shapes 0]
-    lassign $first layer x0 y0 x1 y1
-    foreach shape $shapes {
-        lassign $shape layer a b c d
-        set x0 [expr {min($x0, $a)}]
-        set y0 [expr {min($y0, $b)}]
-        set x1 [expr {max($x1, $c)}]
-        set y1 [expr {max($y1, $d)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
 # A common-centroid array of devices M1, M2, ... in the given finger ratio, each with
 # its own drain and gate port and a shared source S. Dummy fingers end every row, a
 # dummy row lies below and above, and an optional guard ring surrounds the whole.

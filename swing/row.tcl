@@ -266,20 +266,28 @@ proc swing::plan_row {spec} {
         error "$cell: diffusion reaches [expr {$reach / 1000.0}] um from its tap, over the [rule LU.2] um latch-up distance"
     }
 
-    set x0 0; set y0 0; set x1 0; set y1 0
-    foreach shape $shapes {
-        lassign $shape layer a b c d
+    dict set spec shapes $shapes
+    dict set spec labels $labels
+    dict set spec fingers $fingers
+    dict set spec gatex $gatex
+    dict set spec bbox [bbox_of $shapes]
+    dict set spec tapy $tapy
+    return $spec
+}
+
+# Bounding box of rectangles {x0 y0 x1 y1}, and of shapes {layer x0 y0 x1 y1}
+proc swing::rects_bbox {rects} {
+    lassign [lindex $rects 0] x0 y0 x1 y1
+    foreach rect $rects {
+        lassign $rect a b c d
         set x0 [expr {min($x0, $a)}]
         set y0 [expr {min($y0, $b)}]
         set x1 [expr {max($x1, $c)}]
         set y1 [expr {max($y1, $d)}]
     }
+    return [list $x0 $y0 $x1 $y1]
+}
 
-    dict set spec shapes $shapes
-    dict set spec labels $labels
-    dict set spec fingers $fingers
-    dict set spec gatex $gatex
-    dict set spec bbox [list $x0 $y0 $x1 $y1]
-    dict set spec tapy $tapy
-    return $spec
+proc swing::bbox_of {shapes} {
+    return [rects_bbox [lmap shape $shapes {lrange $shape 1 4}]]
 }

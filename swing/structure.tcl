@@ -206,18 +206,6 @@ proc swing::components {rects} {
     return [dict values $groups]
 }
 
-proc swing::rects_bbox {rects} {
-    lassign [lindex $rects 0] x0 y0 x1 y1
-    foreach rect $rects {
-        lassign $rect a b c d
-        set x0 [expr {min($x0, $a)}]
-        set y0 [expr {min($y0, $b)}]
-        set x1 [expr {max($x1, $c)}]
-        set y1 [expr {max($y1, $d)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
 # Whether the rectangles shut the point in: a flood from outside their bounding box,
 # over a grid cut at every rectangle edge, must not reach the point.
 proc swing::encloses {rects point} {

@@ -91,7 +91,7 @@ test read_mag-not-magic {} -body {
 
 # Extracted devices
 test read_ext-devices {} -body {
-    swing::read_ext_devices [file join $cases small.ext]
+    swing::read_ext_devices [file join $cases small_ext.txt]
 } -result {{57 0 S S DA} {213 0 GA DA S}}
 
 test read_ext-missing {} -body {

@@ -77,4 +77,4 @@ estimates.
 
 The p-tap guard ring that mirror_n_1_1 carries since the rings were merged adds no
 device. The whole ``signoff run signoff/primitives.toml`` with the ring in place
-gave the same 0.793 % (see the primitive report's run section for the commit).
+at commit 380f7ee gave the same 0.793 %.

@@ -383,6 +383,11 @@ commit 498288b with signoff 1.6c, which ends in ``153 passed, 0 failed`` and
 ``SIGNOFF PASS primitives``. The guard rings were added at commit ce55a98, where the
 same command on a clean clone ends in ``305 passed, 0 failed`` and ``SIGNOFF PASS
 primitives``, with the figures of every earlier cell unchanged, in 40 s. The whole CI run took 19 s on this machine's 8 cores
-and 32 s under ``taskset -c 0,1``. The R_out cross-check was run on the schematic
+and 32 s under ``taskset -c 0,1``. The mirror arrays, the structure check and the
+rings' original stand-in were added at commit 380f7ee. There the same command on a
+clean clone ends in ``405 passed, 0 failed`` and ``SIGNOFF PASS primitives`` in 81 s
+on 8 cores, and the array figures above (sizes, areas, the worst array_copy and the
+0.793 % of array_mismatch) come from ``signoff run signoff/primitives.toml`` on that
+commit's build. The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.

@@ -147,6 +147,15 @@ test parameters-too-many-fingers {} -body {
     plan ratio 64:1 fingers 8
 } -returnCodes error -result {cell: parameter ratio: 64:1 at 8 fingers makes 520 fingers, over the greatest allowed, 512}
 
+test parameters-fingers-just-past {} -body {
+    plan ratio 256:1 fingers 2
+} -returnCodes error -result {cell: parameter ratio: 256:1 at 2 fingers makes 514 fingers, over the greatest allowed, 512}
+
+# At 512 fingers the count passes, and the odd units stop the placement instead
+test parameters-fingers-at-limit {} -body {
+    plan ratio 255:1 fingers 2
+} -returnCodes error -result {cell: parameter ratio: devices 1, 2 have an odd number of units, and a grid of 2 by 128 units has no centre place, so they cannot be placed common-centroid}
+
 test parameters-ring-of-other-type {} -body {
     plan ring ntap
 } -returnCodes error -result {cell: parameter ring: a n array takes none, ptap, dnw, not ntap}

@@ -208,8 +208,9 @@ proc swing::plan_mirror_array {cell args} {
     set top {}
     set row 0
     foreach plan $plans {
+        set inner [expr {$row > 0 && $row < [llength $plans] - 1}]
         lassign [dict get $plan bbox] x0 y0 x1 y1
-        if {$row > 0 && $row < [llength $plans] - 1} {
+        if {$inner} {
             set y1 $tallest
         }
         set dy [expr {$top eq "" ? -$y0 : $top + $gap - $y0}]
@@ -219,7 +220,7 @@ proc swing::plan_mirror_array {cell args} {
             lassign $label net layer a b c d
             dict lappend buses $net [list $a [expr {$b + $dy}] $c [expr {$d + $dy}]]
         }
-        if {$row > 0 && $row < [llength $plans] - 1} {
+        if {$inner} {
             set yc [expr {$dy + [nm $finger_w] / 2.0}]
             foreach finger [dict get $plan fingers] span [dict get $plan gatex] {
                 set device [lindex $finger 0]

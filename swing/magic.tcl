@@ -2,9 +2,9 @@
 
 namespace eval swing {
     # Lower layers first, so that a contact lands on what it joins
-    variable paint_order {dnwell nwell ndiff pdiff psd nsd poly li ndc pdc psc nsc pc m1 mcon m2 via1}
+    variable paint_order {dnwell nwell ndiff pdiff psd nsd poly xres li ndc pdc psc nsc pc xpc m1 mcon m2 via1 m3 mimcap m4 mimcc}
     # Magic's names of the layers a label may sit on
-    variable label_layers {li locali m1 metal1 m2 metal2}
+    variable label_layers {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4}
 }
 
 proc swing::in_magic {} {

@@ -8,8 +8,9 @@
 #   um    {least greatest}   a length in um on the manufacturing grid;
 #                            a least of "lmin" or "wmin" is the device's own
 #   name  {}                 a net name: a letter, then letters, digits or underscores
-# Every parameter is required. The first fault found stops the cell with a message
-# that names the cell and the parameter.
+# A parameter is required unless its entry gives a default as a fourth element, which
+# is checked as a given value would be. The first fault found stops the cell with a
+# message that names the cell and the parameter.
 proc swing::parse_params {cell spec arguments} {
     if {[llength $arguments] % 2} {
         error "$cell: parameters must come in name and value pairs, got \"$arguments\""
@@ -38,6 +39,10 @@ proc swing::parse_params {cell spec arguments} {
                 set found 1
                 break
             }
+        }
+        if {!$found && [llength $entry] > 3} {
+            set value [lindex $entry 3]
+            set found 1
         }
         if {!$found} {
             error "$cell: parameter $name is missing"

@@ -50,6 +50,19 @@ namespace eval swing {
         nwell.7         4.5
         dnwell.2        3.0
         dnwell.3        6.3
+
+        poly.9          0.48
+        licon.1b        0.19
+        licon.1c        2.0
+        m3.1            0.3
+        m3.2            0.3
+        m4.1            0.3
+        m4.2            0.3
+        capm.1          1.0
+        capm.2a         0.84
+        capm.3          0.14
+        capm.4          0.14
+        via3.4          0.06
     }
 
     # Device limits from the kit's model bins, with their drawn layers in Magic
@@ -72,6 +85,32 @@ namespace eval swing {
         p,tap       nsd
         p,tapc      nsc
     }
+
+    # Passive devices. The xhigh_po resistor comes in the kit's fixed widths, and the
+    # kit's length runs 0.08 um into each contact head past the drawn body. Values for
+    # the hand figures come from the kit's combined models, which the sign-off
+    # simulates: a body of rsheet over its effective squares (l and w less dl and dw)
+    # and two heads of head / (effective w + 1.41 um) Ohm each. A MiM unit is its
+    # area times carea plus its perimeter times cperim. A metal 3 plate sees the
+    # substrate through m3area and m3perim, the kit's Magic extraction values.
+    variable passives
+    array set passives {
+        res,model   sky130_fd_pr__res_xhigh_po
+        res,widths  {0.35 0.69 1.41 2.85 5.73}
+        res,lmin    0.5
+        res,lhead   0.08
+        res,rsheet  2000.0
+        res,dl      0.0592
+        res,dw      0.056
+        res,head    188.2
+        cap,model   sky130_fd_pr__cap_mim_m3_1
+        cap,min     2.0
+        cap,max     30.0
+        cap,carea   2.0
+        cap,cperim  0.19
+        cap,m3area  0.01237
+        cap,m3perim 0.04099
+    }
 }
 
 proc swing::rule {name} {
@@ -88,6 +127,14 @@ proc swing::device {type key} {
         error "swing: no $key for device type $type"
     }
     return $devices($type,$key)
+}
+
+proc swing::passive {key} {
+    variable passives
+    if {![info exists passives($key)]} {
+        error "swing: no passive device value $key"
+    }
+    return $passives($key)
 }
 
 # Geometry is planned in whole nanometres, so that nothing drifts off the grid

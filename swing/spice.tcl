@@ -47,6 +47,7 @@ proc swing::row_devices {plan} {
 
 # Devices of a plan as {instance drain gate source body type w l fingers}, w and l in
 # nm and w the whole width. A plan may list its own; a finger row's come from its fingers.
+# Passive devices stand in the plan's elements as {instance nets model parameters}.
 proc swing::plan_devices {plan} {
     if {[dict exists $plan devices]} {
         return [dict get $plan devices]
@@ -72,6 +73,12 @@ proc swing::write_spice {plan path} {
     foreach device [plan_devices $plan] {
         lassign $device name drain gate source body type W L fingers
         lappend lines "$name $drain $gate $source $body [device $type model] w=[um $W] l=[um $L] nf=$fingers"
+    }
+    if {[dict exists $plan elements]} {
+        foreach element [dict get $plan elements] {
+            lassign $element name nets model parameters
+            lappend lines [join [list $name {*}$nets $model {*}$parameters] { }]
+        }
     }
     lappend lines ".ends $cell"
 

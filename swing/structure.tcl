@@ -313,6 +313,12 @@ proc swing::structure_rules {cell primitive parameters} {
             set net [expr {$ring eq "dnw" ? "NW" : "B"}]
             return [list $ring $net 1 1]
         }
+        resistor_array {
+            return {ptap B 0 0}
+        }
+        mim_decap {
+            return {none {} 0 0}
+        }
         guard_ring {
             foreach key {kind net} {
                 if {![dict exists $parameters $key]} {
@@ -325,6 +331,17 @@ proc swing::structure_rules {cell primitive parameters} {
             error "$cell: the structure check has no rules for the primitive $primitive"
         }
     }
+}
+
+# Layers of a cell's paint that lie below metal 3 or are no part of a MiM decap
+proc swing::low_layers {rects} {
+    set low {}
+    foreach layer [dict keys $rects] {
+        if {$layer ni {metal3 mimcap mimcapcontact metal4}} {
+            lappend low $layer
+        }
+    }
+    return [lsort $low]
 }
 
 # Labels on the net of the paint at a point, through every conducting layer
@@ -345,17 +362,25 @@ proc swing::check_cell {cell primitive parameters mag_dir work_dir} {
     set rects [read_mag [file join $mag_dir $cell.mag]]
     set findings {}
 
-    # Devices from Magic's extraction
+    # Transistors from Magic's extraction
     load [file join $mag_dir $cell] -silent
     units internal
     snap internal
-    file mkdir $work_dir
-    extract path $work_dir
-    extract no all
-    extract all
-    set devices [read_ext_devices [file join $work_dir $cell.ext]]
     if {$end_dummies} {
+        file mkdir $work_dir
+        extract path $work_dir
+        extract no all
+        extract all
+        set devices [read_ext_devices [file join $work_dir $cell.ext]]
         lappend findings {*}[dummy_findings [device_rows $devices] S $dummy_rows]
+    }
+
+    # A decap is placed over device arrays, so it may hold nothing below metal 3
+    if {$primitive eq "mim_decap"} {
+        set low [low_layers $rects]
+        if {[llength $low]} {
+            lappend findings "paint below metal 3 ([join $low {, }]), so it cannot sit over device arrays"
+        }
     }
 
     # The ring must shut in a channel, which no tap covers, or the middle of a ring cell

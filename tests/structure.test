@@ -149,6 +149,19 @@ set erase_deep_well {
     erase dnwell
 }
 
+# Every tap of a cell, and local interconnect under a corner of a decap
+set erase_taps {
+    set rects [swing::read_mag [file join $dir $cell.mag]]
+    box values {*}[swing::rects_bbox [concat {*}[dict values $rects]]]
+    erase psc
+    erase psd
+}
+
+set paint_li {
+    box values 0 0 100 100
+    paint li
+}
+
 # The clean grid
 test clean-grid {} -body {
     session clean_grid $built $grid {}
@@ -179,6 +192,14 @@ test deep-well-removed {} -body {
     findings deep_well_removed mirror_n_1_1_dnw $erase_deep_well
 } -result {{mirror_n_1_1_dnw: no deep n-well under the inside of the ring}}
 
+test resistor-ring-removed {} -body {
+    findings resistor_ring_removed res_xp_2s $erase_taps
+} -result {{res_xp_2s: no p-tap ring around the middle of the cell}}
+
+test decap-paint-below-metal3 {} -body {
+    findings decap_li decap_1u $paint_li
+} -result {{decap_1u: paint below metal 3 (locali), so it cannot sit over device arrays}}
+
 test ring-on-other-net {} -body {
     findings other_net ring_p {} {ring_p guard_ring {kind ptap net VDD width 10 height 6}}
 } -result {{ring_p: the p-tap ring is on VSS, not on VDD}}
@@ -201,8 +222,8 @@ test missing-cell {} -body {
 } -match glob -result {{mirror_n_9_9: cannot be checked: no layout at *mirror_n_9_9.mag}}
 
 test unknown-primitive {} -body {
-    findings unknown mirror_n_1_4 {} {mirror_n_1_4 resistor_array {}}
-} -result {{mirror_n_1_4: cannot be checked: the structure check has no rules for the primitive resistor_array}}
+    findings unknown mirror_n_1_4 {} {mirror_n_1_4 inductor {}}
+} -result {{mirror_n_1_4: cannot be checked: the structure check has no rules for the primitive inductor}}
 
 file delete -force $scratch
 cleanupTests

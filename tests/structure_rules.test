@@ -218,9 +218,21 @@ test structure_rules-array-without-ring {} -body {
     swing::structure_rules m mirror_array {type n}
 } -returnCodes error -result {m: the grid gives no ring for the mirror array}
 
+test structure_rules-passives {} -body {
+    list [swing::structure_rules r resistor_array {segments 2}] [swing::structure_rules c mim_decap {rows 1}]
+} -result {{ptap B 0 0} {none {} 0 0}}
+
 test structure_rules-unknown {} -body {
-    swing::structure_rules x resistor_array {}
-} -returnCodes error -result {x: the structure check has no rules for the primitive resistor_array}
+    swing::structure_rules x inductor {}
+} -returnCodes error -result {x: the structure check has no rules for the primitive inductor}
+
+test low_layers-decap {} -body {
+    swing::low_layers {metal4 {{0 0 1 1}} mimcap {{0 0 1 1}} mimcapcontact {{0 0 1 1}} metal3 {{0 0 2 2}}}
+} -result {}
+
+test low_layers-below-metal3 {} -body {
+    swing::low_layers {metal3 {{0 0 2 2}} metal1 {{0 0 1 1}} locali {{0 0 1 1}}}
+} -result {locali metal1}
 
 file delete -force $scratch
 cleanupTests

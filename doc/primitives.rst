@@ -139,6 +139,26 @@ benches stand in because the cells hold no logic.
      - the same n-well ring over the edge of a deep n-well that fills the inside
      - 15.41 x 11.45
      - 176.4
+   * - res_xp_2s
+     - 2 xhigh_po segments of w 1.41 l 2.03 in series, dummies on B, p-tap ring
+     - 10.85 x 10.13
+     - 115.2
+   * - res_xp_4s
+     - 4 segments of the same size in series, dummies on B, p-tap ring
+     - 14.81 x 10.13
+     - 156.3
+   * - res_xp_4p
+     - 4 segments of the same size in parallel, dummies on their own port D, p-tap ring
+     - 14.81 x 10.13
+     - 156.3
+   * - decap_1u
+     - one cap_mim_m3_1 unit of 30 x 30 um
+     - 31.28 x 30.28
+     - 947.2
+   * - decap_4u
+     - 2 x 2 units of 30 x 30 um
+     - 62.12 x 61.12
+     - 3796.8
 
 Sizes are those of the committed LEF, and areas are signoff's ``area_um2``.
 
@@ -259,6 +279,65 @@ a device of the 1:1 array), and the dummies as one shorted instance, which lvs d
 both sides. Magic extracts one instance a finger, each with its own mismatch draw, and
 doc/matching.rst shows that the two netlists give the same Monte Carlo sigma.
 
+Resistor arrays
+---------------
+
+A resistor array is a row of equal sky130_fd_pr__res_xhigh_po segments of one of the
+kit's widths (1.41 um unless given). Each segment is a body between two contact
+heads, 2.16 um long (the 2.0 um licon slot of licon.1c and 0.08 um of li around it),
+and the segments stand 0.48 um apart (poly.9). Every head is covered by metal 1 over
+a grid of mcon cuts. In series, metal 1 straps join the heads alternately at the top
+and at the bottom, so R0 is the bottom head of the first segment and R1 the free head
+of the last one, at the bottom for an even count. In parallel, a metal 1 bar joins
+all bottom heads (R0) and another all top heads (R1).
+
+One dummy segment of the same size stands at each end, with both heads joined on
+metal 1. On B the dummies are tied to the p-tap ring by metal 1. On any other net a
+metal 2 line across the top heads joins them and carries that net's port. The ring
+is always drawn, because the resistors' body terminal is the substrate and the cell
+must carry its own tap.
+
+The kit counts a resistor's length 0.08 um into each head past the drawn body, so the
+``l`` of the parameters and of the schematic is the body plus 0.16 um, and Magic
+extracts exactly that. The schematic writes one instance a segment in its chain
+(R0, N1, N2, ..., R1) and the dummies as instances with both ends on their net.
+
+The proc states the nominal resistance at tt from the kit's combined model, which is
+what signoff simulates: a body of 2000 Ohm a square over (l - 0.0592) / (w - 0.056)
+squares, and two heads of 188.2 / (w - 0.056 + 1.41) Ohm each. A segment of w 1.41
+l 2.03 is 2911.0 + 136.2 = 3047.2 Ohm, so res_xp_2s is 6094.5 Ohm, about the 6.1 kOhm
+that the architecture's schematic check used for the generator's R. Note that the
+kit's plain ngspice library gives the same segment as 3111 Ohm, because it models
+w 1.41 with a different end resistance.
+
+MiM decaps
+----------
+
+A decap is a grid of equal sky130_fd_pr__cap_mim_m3_1 units, 2 to 30 um a side (the
+kit's own unit range, and inside the 40 um at which the KLayout deck flags a capm as
+too large). The units stand 0.84 um apart (capm.2a) on one metal 3 bottom plate that
+surrounds them by 0.14 um (capm.3). Each unit's contact to the top plate covers all
+but a 0.08 um rim, which Magic turns into the via3 array 0.14 um inside the capm. One
+metal 4 plate covers all units and carries TOP, and a 1 um metal 3 tab on the left
+carries BOT clear of metal 4. Nothing is drawn below metal 3, so the cell can be placed
+over device arrays. Note that the KLayout deck does not allow a capm edge to straddle
+diffusion, tap, poly, li or metal 1 (capm.10), which the generator's floor plan must
+respect when it does so.
+
+The schematic writes one instance a unit with the top plate first, as the kit's LVS
+expects. A copy of decap_4u's schematic with the plates swapped fails signoff's lvs
+("port TOP lacks 1 cap_mim_m3_1 bottom plate"). The proc states the nominal as the
+kit's typical 2.0 fF/um2 of area and 0.19 fF/um of perimeter, 1.8228 pF for a
+30 um unit, and the bottom plate's capacitance to the substrate from Magic's metal 3
+values (12.37 aF/um2 and 40.99 aF/um).
+
+Magic's extraction counts metal 4 over metal 3 across each unit as well as the MiM
+device, about 0.087 fF/um2 or 78 fF on a 30 um unit, although the capm's top plate
+lies between the two metals and shields them. The extracted decaps are therefore about
+4.2 % larger than the kit's model gives (7.597 pF against 7.279 pF for decap_4u at tt),
+and every figure simulated on extracted decaps carries that excess. A decap sized for
+supply rejection from extracted runs must allow for it.
+
 Structure check
 ---------------
 
@@ -268,7 +347,9 @@ Structure check
   a ring and every ring cell;
 - a deep n-well that does not lie under the inside of a dnw ring;
 - a missing dummy row below or above the device rows of an array;
-- a missing end dummy in any finger row of a pair, a stack or an array.
+- a missing end dummy in any finger row of a pair, a stack or an array;
+- a p-tap ring that is missing, open or not on B around a resistor array;
+- paint below metal 3 in a decap.
 
 What each cell must carry follows from its line in cells/primitives.txt. The ring is
 found among the tap shapes of its kind in the saved cell, by a flood from outside that
@@ -281,8 +362,8 @@ is a primitive with no rules.
 tests/structure.test runs the check on the built grid and on copies of built cells
 damaged in Magic: the ring erased, the ring cut by a 0.2 um gap, the transistors of
 the bottom dummy row erased, an end dummy erased, the deep n-well erased, a ring
-declared on another net or of another kind, a garbled copy, a missing cell and an
-unknown primitive. The two [[fault]] entries guard_ring and dummy_row patch the drawing
+declared on another net or of another kind, the taps of a resistor array erased, li
+painted under a decap, a garbled copy, a missing cell and an unknown primitive. The two [[fault]] entries guard_ring and dummy_row patch the drawing
 code so that mirror_n_1_1 loses its ring or its lower dummy row. drc, lvs and every
 bench still pass on either, and only ``make check-structure`` fails.
 
@@ -362,6 +443,57 @@ W 4 um L 0.5 um at 125 C, which fits an off current of some 10 pA a micron of wi
 The same placement gives A's drain two dummy junctions of capacitance and B's none.
 That matters for a pair whose drains must match at high frequency, where ABAB is the
 better choice.
+
+The values bench drives every resistor array with the generator's 10 uA and every
+decap at 1 MHz, and prints each value with its deviation from the proc's nominal.
+The rows res_value and cap_value hold the deviation to 20 % at every corner. The
+kit's resistor corners move xhigh_po by 15 % and its cap corners move the MiM by
+11.6 %, and extraction adds 4.2 % to a decap. The bench also drives decap_4u at
+each plate and at both together, which gives each plate's capacitance to the
+substrate.
+
+.. list-table:: Values bench, extracted netlists
+   :header-rows: 1
+
+   * - Corner
+     - res_xp_4s (kOhm)
+     - Hand (kOhm)
+     - decap_4u (pF)
+     - Hand, model plus 0.316 pF of extraction (pF)
+   * - tt
+     - 12.188
+     - 12.189
+     - 7.597
+     - 7.279 + 0.316 = 7.595
+   * - ss_hot_low (res and cap high)
+     - 13.897
+     - 14.017 (1.15 times tt)
+     - 8.484
+     - 8.162 + 0.316 = 8.477
+   * - ff_cold_high (res and cap low)
+     - 10.361
+     - 10.361 (0.85 times tt)
+     - 6.756
+     - 6.424 + 0.316 = 6.740
+
+The hand figures of decap_4u take the kit's corner values of area and perimeter
+capacitance (2.0, 2.231 and 1.778 fF/um2, 0.19, 0.35 and 0.03 fF/um) and the model's
+shrink of each side (0.025 um, and 0.0455 um more or less at the cap corners). The
+proc's own nominal leaves the shrink out and gives 7.291 pF.
+
+res_xp_2s gave 6.094 kOhm and res_xp_4p 0.7618 kOhm at tt, against 6.0945 and
+0.7618 kOhm by hand, and decap_1u 1.900 pF against 1.823 pF. The resistance barely
+moves with temperature in the kit's model: ff_cold_high at -40 C is exactly 0.85
+times tt, and ss_hot_low at 125 C is 0.9 % under 1.15 times tt. The worst deviations
+are 15.0 % (res_value, ff_cold_high) and 16.4 % (cap_value, ss_hot_low). The bottom
+plate of decap_4u sees 57.07 fF of substrate, as the hand figure gives from its
+3797 um2 of metal 3, and the top plate 8.6 fF. A PMOS gate node (VBP, VCP) therefore
+belongs on TOP with BOT on VDD, which keeps the bottom plate's 57 fF out of the
+crossing capacitance from VBP to VSS.
+
+tests/values.test runs the bench at tt and holds each resistance within 0.5 % of the
+proc's nominal, each capacitance between 1.00 and 1.05 times it, and the bottom
+plate's figure within 2 % of its hand value.
 
 Cross-check of the R_out reading
 --------------------------------

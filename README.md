@@ -45,6 +45,8 @@ swing::pair pair_n_f4_l4 type n fingers 4 finger_w 4 l 4 pattern ABBA
 swing::cascode_stack stack_n_unit type n fingers 8 finger_w 4 l 4 multiple 2
 swing::mirror_array mirror_n_1_4 type n ratio 1:4 fingers 4 finger_w 4 l 4 rows 2 ring ptap
 swing::guard_ring ring_n_dnw kind dnw net VDD width 10 height 6
+swing::resistor_array res_xp_4s segments 4 l 2.03 connect series dummy B
+swing::mim_decap decap_4u columns 2 rows 2 w 30 l 30
 ```
 
 Each primitive checks its parameters before drawing, stops with a message that names
@@ -57,6 +59,8 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 | `swing::cascode_stack` | a mirror device and its cascode in series on one diffusion, the cascode at a whole multiple of the mirror's W/L | D GC MID G S B |
 | `swing::mirror_array` | a common-centroid array of devices M1, M2, ... in a finger ratio, folded into rows with a dummy row below and above and an end dummy at each row end, the rows joined by metal 2 trunks, with an optional guard ring | D1 ... Dn G1 ... Gn S B, and NW with a deep n-well ring |
 | `swing::guard_ring` | a p-tap ring, an n-well ring with n-taps, or that n-well ring over the edge of a deep n-well that fills the inside | the ring's net |
+| `swing::resistor_array` | sky130_fd_pr__res_xhigh_po segments joined in series or in parallel by metal 1 straps, a dummy segment at each end, a p-tap ring on B | R0 R1 B, and the dummies' net when it is not B |
+| `swing::mim_decap` | a grid of sky130_fd_pr__cap_mim_m3_1 units on one metal 3 plate under one metal 4 plate, with nothing below metal 3 | TOP (metal 4) BOT (metal 3) |
 
 | Parameter | Meaning |
 |---|---|
@@ -72,6 +76,12 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 | kind | ptap, ntap or dnw (ring) |
 | net | the ring's net, a letter and then letters, digits or underscores (ring) |
 | width, height | the box that the ring surrounds, in um, 1 to 500 (ring) |
+| segments | resistor segments, 1 to 32 (resistor) |
+| l | a segment's length in um as the kit counts it, the drawn body plus 0.16 um, 0.5 to 100 (resistor); a unit's side along y, 2 to 30 (decap) |
+| w | a segment's width, one of the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um, 1.41 when not given (resistor); a unit's side along x, 2 to 30 (decap) |
+| connect | series or parallel (resistor) |
+| dummy | the net of the dummy segments: B ties them to the ring, any other name makes a port (resistor) |
+| columns, rows | units across and up, 1 to 16 (decap) |
 
 In ABBA each letter is one finger, so a pair is common-centroid and A's drain sits at
 both ends of the row. In ABAB each letter is a pair of fingers that share a drain
@@ -87,6 +97,12 @@ gate, and all share the source S. The schematic writes one instance a device wit
 its fingers in `nf` (w=32 nf=8, never m=), because the kit draws one mismatch sample
 an instance.
 
+A resistor array and a decap each state their nominal value at tt in the first line
+of their subcircuit, from the kit's models (doc/primitives.rst): res_xp_2s, two
+segments of w 1.41 l 2.03, is 6094.5 Ohm, and a 30 um MiM unit is 1.8228 pF. Magic's
+extraction adds about 4.2 % to every decap, because it counts metal 4 over metal 3
+across the units.
+
 A guard ring keeps 1.45 um or a little more between the box it surrounds and its tap,
 which clears anything the library draws, wells included (doc/primitives.rst). The
 arrays place their rings with `swing::ring_plan`, which takes the box in nm and returns
@@ -98,8 +114,8 @@ with it.
 
 Extraction sees neither a guard ring nor a dummy, so `make check-structure` reads every
 built cell in Magic. It finds a guard ring that is missing, open or not on its net, a
-deep n-well missing under a dnw ring, a missing dummy row and a missing end dummy, and
-names the cell in each finding. What a cell must carry comes from its line in
+deep n-well missing under a dnw ring, a missing dummy row, a missing end dummy and
+paint below metal 3 in a decap, and names the cell in each finding. What a cell must carry comes from its line in
 cells/primitives.txt, never from the drawing code. It exits non-zero on any finding,
 and the faults guard_ring and dummy_row of signoff/primitives.toml plant one of each.
 
@@ -112,7 +128,7 @@ signoff/pending with a reason that starts with `tool:`.
 
 | Folder | Contents |
 |---|---|
-| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, structure check |
+| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, resistor arrays and decaps, structure check |
 | cells/ | the primitive grid, one line a cell, the build script, the structure check's runner and the original check of the rings |
 | benches/ | ngspice decks |
 | lef/ | committed LEF, renewed with `make lef` |

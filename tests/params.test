@@ -166,4 +166,30 @@ foreach {label value} {abc abc exponent 1e empty {} hex 0x10} {
     } -returnCodes error -match glob -result "stack_t: parameter multiple: \"*\" is not a whole number"
 }
 
+# Defaults, the fourth element of a spec entry
+set defaulted {{count int {1 8} 3} {side enum {left right} right} {length um {0.5 10} 2}}
+
+test params-default-taken {} -body {
+    swing::parse_params cell_t $defaulted {}
+} -result {count 3 side right length 2}
+
+test params-default-overridden {} -body {
+    swing::parse_params cell_t $defaulted {side left count 8 length 0.5}
+} -result {count 8 side left length 0.5}
+
+test params-default-beside-required {} -body {
+    swing::parse_params cell_t [linsert $defaulted 1 {width um {0.5 10}}] {count 2}
+} -returnCodes error -result {cell_t: parameter width is missing}
+
+foreach {label entry message} {
+    over      {count int {1 8} 9}          {parameter count: 9 is over the greatest allowed, 8}
+    not-whole {count int {1 8} three}      {parameter count: "three" is not a whole number}
+    enum      {side enum {left right} up}  {parameter side: "up" is not one of left, right}
+    off-grid  {length um {0.5 10} 2.002}   {parameter length: 2.002 um is off the 0.005 um grid}
+} {
+    test params-default-bad-$label {} -body {
+        swing::parse_params cell_t [list $entry] {}
+    } -returnCodes error -result "cell_t: $message"
+}
+
 cleanupTests

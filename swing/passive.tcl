@@ -72,8 +72,17 @@ proc swing::plan_resistor_array {cell args} {
         {dummy    name {}} \
     ] $args]
     dict with p {}
-    if {$dummy in {R0 R1}} {
+    # SPICE reads net names in any case, so a dummy net must differ from the ends, the
+    # inner nodes of a series chain and B in more than case
+    set name [string tolower $dummy]
+    if {$name in {r0 r1}} {
         error "$cell: parameter dummy: the dummies cannot sit on the end $dummy of the resistor"
+    }
+    if {$connect eq "series" && [regexp {^n[0-9]+$} $name]} {
+        error "$cell: parameter dummy: $dummy is the name of an inner node of the series chain"
+    }
+    if {$name eq "b" && $dummy ne "B"} {
+        error "$cell: parameter dummy: $dummy differs from the body B only in case"
     }
 
     set W [nm $w]

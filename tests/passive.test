@@ -253,6 +253,29 @@ foreach end {R0 R1} {
     } -returnCodes error -match glob -result "res_t: parameter dummy: *$end*"
 }
 
+# SPICE net names are read in any case
+foreach end {r0 r1} {
+    test passive-res_t-dummy-lower-$end {} -body {
+        resistor dummy $end
+    } -returnCodes error -result "res_t: parameter dummy: the dummies cannot sit on the end $end of the resistor"
+}
+
+test passive-res_t-dummy-inner-node {} -body {
+    resistor segments 3 dummy N1
+} -returnCodes error -result {res_t: parameter dummy: N1 is the name of an inner node of the series chain}
+
+test passive-res_t-dummy-inner-node-lower {} -body {
+    resistor segments 3 dummy n2
+} -returnCodes error -result {res_t: parameter dummy: n2 is the name of an inner node of the series chain}
+
+test passive-res_t-dummy-n1-in-parallel {} -body {
+    dict get [resistor segments 3 connect parallel dummy N1] ports
+} -result {R0 R1 B N1}
+
+test passive-res_t-dummy-body-in-lower-case {} -body {
+    resistor dummy b
+} -returnCodes error -result {res_t: parameter dummy: b differs from the body B only in case}
+
 # Decap grid
 foreach name {columns rows} {
     foreach {label value} {word two fraction 1.5 empty {} hex 0x10} {

@@ -7,8 +7,9 @@
 # equal units on one metal 3 bottom plate under one metal 4 top plate, with nothing
 # drawn below metal 3, so it can sit over device arrays.
 
-# Resistance of one xhigh_po segment at the kit's typical corner, in Ohm. Widths
-# under 0.69 um lose a further 0.0672 um a micrometre short of it.
+# Resistance of one xhigh_po segment at the kit's typical corner, in Ohm. Below 0.69 um
+# the model narrows the effective width by a further 0.0672 um for each micrometre of
+# the shortfall.
 proc swing::res_segment_ohms {w l} {
     set weff [expr {$w - [passive res,dw] - 0.0672 * max(0.69 - $w, 0)}]
     set body [expr {[passive res,rsheet] * ($l - [passive res,dl]) / $weff}]
@@ -42,7 +43,6 @@ proc swing::m3_substrate_farads {box} {
 # Contact cuts of size cut at pitch, centred in box {x0 y0 x1 y1} at least edge inside it
 proc swing::cut_array {layer box cut pitch edge} {
     lassign $box x0 y0 x1 y1
-    set shapes {}
     set grid [rulenm grid]
     set places {}
     foreach {low high} [list $x0 $x1 $y0 $y1] {
@@ -52,9 +52,14 @@ proc swing::cut_array {layer box cut pitch edge} {
         }
         set count [expr {$room / $pitch + 1}]
         set first [expr {$low + (($high - $low - ($count - 1) * $pitch - $cut) / 2 / $grid) * $grid}]
-        lappend places [lmap i [lsearch -all [lrepeat $count x] x] {expr {$first + $i * $pitch}}]
+        set line {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend line [expr {$first + $i * $pitch}]
+        }
+        lappend places $line
     }
     lassign $places xs ys
+    set shapes {}
     foreach x $xs {
         foreach y $ys {
             lappend shapes [list $layer $x $y [expr {$x + $cut}] [expr {$y + $cut}]]
@@ -72,6 +77,7 @@ proc swing::plan_resistor_array {cell args} {
         {dummy    name {}} \
     ] $args]
     dict with p {}
+
     # SPICE reads net names in any case, so a dummy net must differ from the ends, the
     # inner nodes of a series chain and B in more than case
     set name [string tolower $dummy]

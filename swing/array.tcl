@@ -293,9 +293,7 @@ proc swing::plan_mirror_array {cell args} {
         lappend shapes {*}[dict get $guard shapes]
         lappend labels {*}[dict get $guard labels]
         if {$ringnet eq "B"} {
-            set metal [lsearch -all -inline -index 0 [dict get $guard shapes] m1]
-            set left [tcl::mathfunc::min {*}[lmap shape $metal {lindex $shape 1}]]
-            set right [tcl::mathfunc::max {*}[lmap shape $metal {lindex $shape 3}]]
+            lassign [dict get $guard metal] left - right
             foreach bus [dict get $buses B] {
                 lassign $bus a b c d
                 lappend shapes [list m1 $left $b $a $d] [list m1 $c $b $right $d]

@@ -189,9 +189,7 @@ proc swing::plan_resistor_array {cell args} {
     lappend shapes {*}[dict get $guard shapes]
     lappend labels {*}[dict get $guard labels]
     if {$dummy eq "B"} {
-        set metal [lsearch -all -inline -index 0 [dict get $guard shapes] m1]
-        set left [tcl::mathfunc::min {*}[lmap shape $metal {lindex $shape 1}]]
-        set right [tcl::mathfunc::max {*}[lmap shape $metal {lindex $shape 3}]]
+        lassign [dict get $guard metal] left - right
         foreach k $dummies end [list $left $right] {
             foreach box [lindex $heads $k] {
                 lassign $box x0 y0 x1 y1

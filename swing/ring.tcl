@@ -10,7 +10,8 @@
 # of everything inside it, wells included. -well_inside 1 (ntap only) spreads the n-well
 # over the whole inside, for content whose own n-well must merge with the ring's.
 # The result holds shapes and labels as a finger row's do, outer (the ring's bounding
-# box) and inner (the box that the ring and its wells leave clear), all in nm.
+# box), inner (the box that the ring and its wells leave clear) and metal (the outline
+# of the tap ring, which its metal 1 covers), all in nm.
 proc swing::ring_plan {kind box net args} {
     if {$kind ni {ptap ntap dnw}} {
         error "swing: no guard ring of kind $kind (ptap, ntap or dnw)"
@@ -129,7 +130,8 @@ proc swing::ring_plan {kind box net args} {
     }
 
     return [dict create kind $kind net $net box $box shapes $shapes \
-        labels [list [list $net m1 {*}[lindex $sides 0]]] outer $outer inner $inner]
+        labels [list [list $net m1 {*}[lindex $sides 0]]] outer $outer inner $inner \
+        metal [list $tx0 $ty0 $tx1 $ty1]]
 }
 
 proc swing::grow {box by} {

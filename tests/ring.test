@@ -173,6 +173,10 @@ foreach {name variant} $variants {
         expr {[least [margins $box [dict get $plan inner]]] >= [rule nwell.2a]}
     } -result 1
 
+    test ring-plan-$name-metal-is-metal1-bbox {} -body {
+        expr {[dict get $plan metal] eq [bbox [shapes_on $plan m1]]}
+    } -result 1
+
     test ring-plan-$name-outer-is-bbox {} -body {
         expr {[dict get $plan outer] eq [bbox [lmap shape [dict get $plan shapes] {lrange $shape 1 end}]]}
     } -result 1

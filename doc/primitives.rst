@@ -520,6 +520,12 @@ rings' original stand-in were added at commit 380f7ee. There the same command on
 clean clone ends in ``405 passed, 0 failed`` and ``SIGNOFF PASS primitives`` in 81 s
 on 8 cores, and the array figures above (sizes, areas, the worst array_copy and the
 0.793 % of array_mismatch) come from ``signoff run signoff/primitives.toml`` on that
-commit's build. The R_out cross-check was run on the schematic
+commit's build. The resistor arrays and decaps were added
+at commit a4181c0, where the same command on a clean clone ends in ``544 passed, 0
+failed`` and ``SIGNOFF PASS primitives`` in 101 s, with the worst res_value and
+cap_value given above. The values bench figures come from ``signoff sim
+signoff/primitives.toml values --corner CORNER`` at each corner on the build of commit
+b3560f7, and the first runs at commit df571a2 printed the same figures.
+The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.

@@ -164,13 +164,14 @@ proc swing::plan_resistor_array {cell args} {
     set ports {R0 R1 B}
     if {$dummy ne "B"} {
         set via [expr {[rulenm via.1a] + 2 * [rulenm via.4a]}]
+        set grid [rulenm grid]
         set yc [expr {$head + $body + $head / 2}]
         set y0 [expr {$yc - $via / 2}]
         set y1 [expr {$y0 + $via}]
         set spots {}
         foreach k $dummies {
             lassign [lindex $heads $k 1] x0 - x1
-            set xv [expr {$x0 + (($x1 - $x0 - $via) / 2 / 5) * 5}]
+            set xv [expr {$x0 + (($x1 - $x0 - $via) / 2 / $grid) * $grid}]
             lappend shapes [list via1 $xv $y0 [expr {$xv + $via}] $y1]
             lappend spots $xv
         }

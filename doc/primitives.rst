@@ -139,6 +139,15 @@ benches stand in because the cells hold no logic.
      - the same n-well ring over the edge of a deep n-well that fills the inside
      - 15.41 x 11.45
      - 176.4
+   * - ring_p_big
+     - p-tap ring on VSS around a box of 58.405 x 25.57 um, every coordinate on the
+       10 nm grid, so Magic saves it without a magscale line
+     - 62.33 x 29.57
+     - 1866.1
+   * - ring_n_big
+     - n-well ring with n-taps on VDD around the same box, saved the same way
+     - 62.83 x 30.07
+     - 1889.3
    * - res_xp_2s
      - 2 xhigh_po segments of w 1.41 l 2.03 in series, dummies on B, p-tap ring
      - 10.85 x 10.13
@@ -359,11 +368,30 @@ whose gate is on the source rail S and that sits beside S, read from Magic's
 extraction. A cell that is missing, cut short or garbled is a finding of its own, as
 is a primitive with no rules.
 
+Magic saves a cell in the coarsest unit that holds every coordinate: lambda (10 nm in
+sky130A) when there is no ``magscale`` line, half a lambda under ``magscale 1 2``, and
+N/D lambda under ``magscale N D``. The check reads each file in its own unit and
+works in nm; the query for a ring's net is turned into Magic's internal unit as the
+session stands at that moment. That unit is 5 nm under the kit's magicrc, and in a
+session that loaded only the technology it starts at 10 nm and halves when the first
+5 nm cell is loaded, so the result does not depend on the order of the cells. A
+``magscale`` line that is not two whole numbers above 0, a second one, or a
+coordinate that is no whole number of nm stops the check of that cell with a message.
+Before this, the check read every file as 5 nm, and ring_p_big and ring_n_big (whose
+sizes fall on the 10 nm grid) were reported on no labelled net.
+
 tests/structure.test runs the check on the built grid and on copies of built cells
 damaged in Magic: the ring erased, the ring cut by a 0.2 um gap, the transistors of
 the bottom dummy row erased, an end dummy erased, the deep n-well erased, a ring
 declared on another net or of another kind, the taps of a resistor array erased, li
-painted under a decap, a garbled copy, a missing cell and an unknown primitive. The two [[fault]] entries guard_ring and dummy_row patch the drawing
+painted under a decap, a garbled copy, a missing cell and an unknown primitive. It
+checks ring_p (5 nm) with ring_p_big and ring_n_big (10 nm) in both orders, under the
+kit's magicrc and in a session whose unit starts at 10 nm, with the big rings asked
+for the other rail so that only a query on the ring itself gives the expected finding.
+A hand-written 10 nm cell (tests/cases/structure/ring_10nm.mag) holds a ring labelled
+VDD and a metal 1 square labelled VSS where the ring's corner would fall if its
+numbers were read as 5 nm; the check must report the ring on VDD. A copy of ring_p
+with a garbled ``magscale`` line must fail with a message. The two [[fault]] entries guard_ring and dummy_row patch the drawing
 code so that mirror_n_1_1 loses its ring or its lower dummy row. drc, lvs and every
 bench still pass on either, and only ``make check-structure`` fails.
 

@@ -11,10 +11,22 @@ proc swing::in_magic {} {
     return [expr {[info commands ::magic::paint] ne "" || [namespace which -command paint] ne ""}]
 }
 
-# Set the box in nm. Magic's internal unit is the kit's grid (5 nm); a coordinate off
-# that grid is an error in the plan, never rounded here.
+# nm of Magic's internal unit as the session stands: the kit's grid (5 nm) under its
+# magicrc, lambda (10 nm) in a session that has loaded only the technology, and it
+# becomes finer as finer cells are loaded
+proc swing::internal_nm {} {
+    set nm [expr {[cif scale out] * 1000.0}]
+    set unit [expr {int(round($nm))}]
+    if {$unit < 1 || abs($nm - $unit) > 1e-3} {
+        error "swing: Magic's internal unit of $nm nm is no whole number of nm"
+    }
+    return $unit
+}
+
+# Set the box in nm. A coordinate off the internal grid is an error in the plan,
+# never rounded here.
 proc swing::box_nm {x0 y0 x1 y1} {
-    set unit [expr {int(round([cif scale out] * 1000.0))}]
+    set unit [internal_nm]
     set values {}
     foreach value [list $x0 $y0 $x1 $y1] {
         if {$value % $unit} {

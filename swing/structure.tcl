@@ -13,6 +13,9 @@ namespace eval swing {
         dnw  {nsubdiff nsubdiffcont}
     }
     variable ring_names {ptap "p-tap ring" ntap "n-well ring" dnw "n-well ring over deep n-well"}
+    # Length of sky130A's lambda in nm, the unit of a .mag file without a magscale
+    # line: the kit's Magic technology file writes GDS at 10 nanometres a lambda
+    variable lambda_nm 10
 }
 
 # Cells of a grid file as {cell primitive parameters}, in order
@@ -37,9 +40,12 @@ proc swing::read_grid {path} {
     return $grid
 }
 
-# Paint of a saved cell as a dict layer -> {{x0 y0 x1 y1} ...} in Magic's internal
-# units. A file that is not a whole sky130A cell is an error.
+# Paint of a saved cell as a dict layer -> {{x0 y0 x1 y1} ...} in nm. Magic saves a
+# cell in the coarsest unit that holds all its coordinates: lambda when there is no
+# magscale line, N/D lambda under "magscale N D". A file that is not a whole sky130A
+# cell, or a coordinate that is no whole number of nm, is an error.
 proc swing::read_mag {path} {
+    variable lambda_nm
     if {![file exists $path]} {
         error "no layout at $path"
     }
@@ -52,6 +58,10 @@ proc swing::read_mag {path} {
     if {[lindex $lines end] ne "<< end >>"} {
         error "$path is cut short: it does not end with << end >>"
     }
+    # nm of a file unit as the fraction numerator / denominator
+    set numerator $lambda_nm
+    set denominator 1
+    set scaled 0
     set rects [dict create]
     set section ""
     set number 0
@@ -62,7 +72,17 @@ proc swing::read_mag {path} {
         }
         switch -- $section {
             "" {
-                if {![regexp {^(magic|tech \S+|magscale \d+ \d+|timestamp \d+)$} $line]} {
+                if {[string match "magscale*" $line]} {
+                    if {$scaled} {
+                        error "$path: line $number: a second magscale line"
+                    }
+                    if {![regexp {^magscale ([1-9]\d*) ([1-9]\d*)$} $line -> n d]} {
+                        error "$path: line $number: \"$line\" is not magscale and two whole numbers above 0"
+                    }
+                    set numerator [expr {$lambda_nm * $n}]
+                    set denominator $d
+                    set scaled 1
+                } elseif {![regexp {^(magic|tech \S+|timestamp \d+)$} $line]} {
                     error "$path: line $number: unexpected header \"$line\""
                 }
             }
@@ -73,7 +93,15 @@ proc swing::read_mag {path} {
                         || $x0 >= $x1 || $y0 >= $y1} {
                     error "$path: line $number: \"$line\" is not a rectangle of $section"
                 }
-                dict lappend rects $section [list $x0 $y0 $x1 $y1]
+                set rect {}
+                foreach value [list $x0 $y0 $x1 $y1] {
+                    set nm [expr {$value * $numerator}]
+                    if {$nm % $denominator} {
+                        error "$path: line $number: $value units of $numerator/$denominator nm is no whole number of nm"
+                    }
+                    lappend rect [expr {$nm / $denominator}]
+                }
+                dict lappend rects $section $rect
             }
         }
     }
@@ -344,10 +372,13 @@ proc swing::low_layers {rects} {
     return [lsort $low]
 }
 
-# Labels on the net of the paint at a point, through every conducting layer
+# Labels on the net of the paint at a point in nm, through every conducting layer. The
+# box is one internal unit of the session as it stands now, which loading a finer
+# cell changes.
 proc swing::net_labels {x y} {
     select clear
-    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+    set unit [internal_nm]
+    box_nm $x $y [expr {$x + $unit}] [expr {$y + $unit}]
     select net
     set labels [lsort -unique [lmap label [lindex [what -list] 1] {lindex $label 0}]]
     select clear

@@ -40,10 +40,18 @@ proc variant {name} {
     return [file join $scratch $name.gds]
 }
 
+# The guard rings of the grid, as make check-original takes them
+set rings {}
+foreach line [split [fileutil::cat [file join $root cells primitives.txt]] \n] {
+    if {[string index [string trim $line] 0] ne "#" && [lindex $line 1] eq "guard_ring"} {
+        lappend rings [file join $built [lindex $line 0].gds]
+    }
+}
+
 test rings {} -body {
-    lassign [original $kit {*}[glob [file join $built ring_*.gds]]] status output
-    list $status [regexp {^original: 3 cells, none equals a kit cell} $output]
-} -result {0 1}
+    lassign [original $kit {*}$rings] status output
+    list [llength $rings] $status [regexp "^original: [llength $rings] cells, none equals a kit cell" $output]
+} -result {5 0 1}
 
 test kit-cell-copied {} -body {
     original $kit [variant same]

@@ -31,13 +31,21 @@ foreach entry @ENTRIES@ {
         save [file join $dir $cell]
     }
 }
+puts "unit [swing::internal_nm]"
 set findings [swing::check_structure @ENTRIES@ $dir @WORK@]
+puts "unit [swing::internal_nm]"
 foreach finding $findings {
     puts "finding $finding"
 }
 puts "findings [llength $findings]"
 exit 0
 }
+
+# A session that loads only the kit's technology, without the scalegrid of its
+# magicrc: the internal unit starts at lambda (10 nm) and halves when a cell saved
+# in 5 nm is loaded
+set plain_rc [file join $scratch plain.magicrc]
+fileutil::writeFile $plain_rc "tech load [list [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]\n"
 
 proc entry {cell} {
     global grid
@@ -49,9 +57,13 @@ proc entry {cell} {
     error "no cell $cell in the grid"
 }
 
-# Run a session on the cells in DIR; a session that prints no count is a failure
-proc session {case dir entries edit} {
-    global root magicrc scratch session_script
+# Run a session on the cells in DIR; a session that prints no count is a failure.
+# The internal units in nm at its start and end are kept in units(CASE).
+proc session {case dir entries edit {rc ""}} {
+    global root magicrc scratch session_script units
+    if {$rc eq ""} {
+        set rc $magicrc
+    }
     if {[auto_execok magic] eq ""} {
         error "magic is not on the PATH"
     }
@@ -61,14 +73,17 @@ proc session {case dir entries edit} {
         @WORK@ [list $work]] $session_script]
     set path [file join $scratch $case session.tcl]
     fileutil::writeFile $path $script
-    set output [exec env TCLLIBPATH=$root timeout 600 magic -dnull -noconsole -rcfile $magicrc $path << {} 2>@1]
+    set output [exec env TCLLIBPATH=$root timeout 600 magic -dnull -noconsole -rcfile $rc $path << {} 2>@1]
     if {![regexp -line {^findings (\d+)$} $output -> count]} {
         error "the session of $case printed no count of findings:\n$output"
     }
     set found {}
+    set units($case) {}
     foreach line [split $output \n] {
         if {[regexp {^finding (.*)$} $line -> finding]} {
             lappend found $finding
+        } elseif {[regexp {^unit (\d+)$} $line -> unit]} {
+            lappend units($case) $unit
         }
     }
     if {[llength $found] != $count} {
@@ -91,14 +106,15 @@ proc findings {case cell edit {entry ""}} {
     return [session $case $dir [list $entry] $edit]
 }
 
-# Magic edits, run in the session on the loaded copy
+# Magic edits, run in the session on the loaded copy. read_mag gives nm, and box_nm
+# sets the box in nm whatever the session's internal unit.
 set erase_ring {
     set rects [swing::read_mag [file join $dir $cell.mag]]
     set channel [lindex [dict get $rects nmos] 0]
     set point [list [expr {([lindex $channel 0] + [lindex $channel 2]) / 2}] [expr {([lindex $channel 1] + [lindex $channel 3]) / 2}]]
     set taps [concat [dict get $rects psubdiff] [dict get $rects psubdiffcont]]
     foreach rect [lindex [swing::find_ring $taps $point] 1] {
-        box values {*}$rect
+        swing::box_nm {*}$rect
         erase
     }
 }
@@ -110,8 +126,9 @@ set open_ring {
     set point [list [expr {([lindex $channel 0] + [lindex $channel 2]) / 2}] [expr {([lindex $channel 1] + [lindex $channel 3]) / 2}]]
     set taps [concat [dict get $rects psubdiff] [dict get $rects psubdiffcont]]
     lassign [swing::rects_bbox [lindex [swing::find_ring $taps $point] 1]] x0 y0 x1 y1
-    set y [expr {($y0 + $y1) / 2}]
-    box values [expr {$x0 - 200}] $y [expr {$x0 + 200}] [expr {$y + 40}]
+    set unit [swing::internal_nm]
+    set y [expr {($y0 + $y1) / 2 / $unit * $unit}]
+    swing::box_nm [expr {$x0 - 1000}] $y [expr {$x0 + 1000}] [expr {$y + 200}]
     erase
 }
 
@@ -127,7 +144,7 @@ set erase_bottom_row {
             }
         }
     }
-    box values {*}[swing::rects_bbox $row]
+    swing::box_nm {*}[swing::rects_bbox $row]
     erase nmos,ndiff,ndiffc
 }
 
@@ -139,26 +156,26 @@ set erase_end_dummy {
     set gates [lsort -integer -index 0 [lsearch -all -inline -index 1 [dict get $rects nmos] $y]]
     lassign [lindex $gates 0] x0 y0 x1 y1
     set left [tcl::mathfunc::min {*}[lmap rect [dict get $rects ndiff] {lindex $rect 0}]]
-    box values [expr {$left - 10}] $y0 $x1 $y1
+    swing::box_nm [expr {$left - 50}] $y0 $x1 $y1
     erase
 }
 
 set erase_deep_well {
     set rects [swing::read_mag [file join $dir $cell.mag]]
-    box values {*}[lindex [dict get $rects dnwell] 0]
+    swing::box_nm {*}[lindex [dict get $rects dnwell] 0]
     erase dnwell
 }
 
 # Every tap of a cell, and local interconnect under a corner of a decap
 set erase_taps {
     set rects [swing::read_mag [file join $dir $cell.mag]]
-    box values {*}[swing::rects_bbox [concat {*}[dict values $rects]]]
+    swing::box_nm {*}[swing::rects_bbox [concat {*}[dict values $rects]]]
     erase psc
     erase psd
 }
 
 set paint_li {
-    box values 0 0 100 100
+    swing::box_nm 0 0 500 500
     paint li
 }
 
@@ -207,6 +224,74 @@ test ring-on-other-net {} -body {
 test ring-of-other-kind {} -body {
     findings other_kind ring_p {} {ring_p guard_ring {kind ntap net VSS width 10 height 6}}
 } -result {{ring_p: no n-well ring around the middle of the cell}}
+
+# Cells saved in 10 nm (no magscale line) and in 5 nm (magscale 1 2), checked in both
+# orders, under the kit's magicrc and in a session whose unit starts at 10 nm. The big
+# rings are asked for the other rail, so that only a query landing on the ring itself
+# gives the finding.
+proc copies {case cells} {
+    global scratch built
+    set dir [file join $scratch $case cells]
+    file mkdir $dir
+    foreach cell $cells {
+        file copy -force [file join $built $cell.mag] $dir
+    }
+    return $dir
+}
+
+set small_ring [entry ring_p]
+set big_ring_wrong {ring_p_big guard_ring {kind ptap net VDD width 58.405 height 25.570}}
+set big_ring_n_wrong {ring_n_big guard_ring {kind ntap net VSS width 58.405 height 25.570}}
+set wrong_rails {{ring_p_big: the p-tap ring is on VSS, not on VDD} {ring_n_big: the n-well ring is on VDD, not on VSS}}
+
+test saved-scales {} -body {
+    set dir [copies scales {ring_p ring_p_big}]
+    list [regexp -line {^magscale 1 2$} [fileutil::cat [file join $dir ring_p.mag]]] \
+        [regexp -line {^magscale} [fileutil::cat [file join $dir ring_p_big.mag]]]
+} -result {1 0}
+
+foreach {rc name} [list $magicrc kit_rc $plain_rc plain] {
+    test big-ring-after-small-$name {} -body {
+        set dir [copies small_first_$name {ring_p ring_p_big ring_n_big}]
+        session small_first_$name $dir [list $small_ring $big_ring_wrong $big_ring_n_wrong] {} $rc
+    } -result $wrong_rails
+
+    test big-ring-before-small-$name {} -body {
+        set dir [copies big_first_$name {ring_p ring_p_big ring_n_big}]
+        session big_first_$name $dir [list $big_ring_wrong $big_ring_n_wrong $small_ring] {} $rc
+    } -result $wrong_rails
+
+    test big-rings-on-their-rails-$name {} -body {
+        set dir [copies right_rails_$name {ring_p ring_p_big ring_n_big}]
+        session right_rails_$name $dir [list [entry ring_p_big] [entry ring_n_big] $small_ring] {} $rc
+    } -result {}
+}
+
+# The plain session's unit does change during the check, so the cases above are
+# checked in both units
+test plain-session-unit-changes {} -body {
+    list $units(big_first_plain) $units(small_first_plain)
+} -result {{10 5} {10 5}}
+
+# A hand-written cell without magscale: a p-tap ring labelled VDD, and a decoy metal 1
+# square labelled VSS where the ring's corner would lie if its numbers were read as
+# 5 nm. Only a query on the ring itself finds VDD.
+foreach {rc name} [list $magicrc kit_rc $plain_rc plain] {
+    test hand-written-10nm-ring-$name {} -body {
+        set dir [file join $scratch hand_$name cells]
+        file mkdir $dir
+        file copy -force [file join $root tests cases structure ring_10nm.mag] $dir
+        session hand_$name $dir {{ring_10nm guard_ring {kind ptap net VSS width 40 height 19}}} {} $rc
+    } -result {{ring_10nm: the p-tap ring is on VDD, not on VSS}}
+}
+
+test garbled-magscale {} -body {
+    set dir [file join $scratch magscale cells]
+    file mkdir $dir
+    set text [string map {"magscale 1 2" "magscale 1 x"} [fileutil::cat [file join $built ring_p.mag]]]
+    fileutil::writeFile [file join $dir ring_p.mag] $text
+    session magscale $dir [list $small_ring] {}
+} -match glob -result {{ring_p: cannot be checked: *ring_p.mag: line 3: "magscale 1 x" is not magscale and two whole numbers above 0}}
 
 # Cells that cannot be read
 test garbled-cell {} -body {

@@ -57,9 +57,50 @@ test read_grid-missing {} -body {
 } -returnCodes error -match glob -result {couldn't open*}
 
 # Saved cells
+# small.mag is saved under magscale 1 2, a unit of 5 nm
 test read_mag-rects {} -body {
     swing::read_mag [file join $cases small.mag]
-} -result {nmos {{0 0 10 40}} psubdiff {{-20 -30 30 -20} {-20 50 30 60}} metal1 {{-20 -30 30 -20}}}
+} -result {nmos {{0 0 50 200}} psubdiff {{-100 -150 150 -100} {-100 250 150 300}} metal1 {{-100 -150 150 -100}}}
+
+# The same numbers in a file without magscale are lambda, 10 nm
+test read_mag-no-magscale-is-lambda {} -body {
+    set text [string map {"magscale 1 2\n" ""} [fileutil::cat [file join $cases small.mag]]]
+    swing::read_mag [write lambda.mag $text]
+} -result {nmos {{0 0 100 400}} psubdiff {{-200 -300 300 -200} {-200 500 300 600}} metal1 {{-200 -300 300 -200}}}
+
+# Other ratios: 4 and 1/4 lambda, the second giving 2.5 nm a unit
+test read_mag-magscale-4-1 {} -body {
+    set text [string map {"magscale 1 2" "magscale 4 1"} [fileutil::cat [file join $cases small.mag]]]
+    dict get [swing::read_mag [write coarse.mag $text]] nmos
+} -result {{0 0 400 1600}}
+
+test read_mag-magscale-1-4 {} -body {
+    set text [string map {"magscale 1 2" "magscale 1 4"} [fileutil::cat [file join $cases small.mag]]]
+    dict get [swing::read_mag [write fine.mag $text]] psubdiff
+} -result {{-50 -75 75 -50} {-50 125 75 150}}
+
+test read_mag-magscale-off-nm {} -body {
+    set text [string map {"magscale 1 2" "magscale 1 4" "rect 0 0 10 40" "rect 0 0 10 41"} [fileutil::cat [file join $cases small.mag]]]
+    swing::read_mag [write half_nm.mag $text]
+} -returnCodes error -match glob -result {*half_nm.mag: line 8: 41 units of 10/4 nm is no whole number of nm}
+
+foreach {name line} {
+    letter "magscale 1 x"
+    one-number "magscale 2"
+    zero "magscale 0 2"
+    negative "magscale 1 -2"
+    extra "magscale 1 2 3"
+} {
+    test read_mag-garbled-magscale-$name {} -body {
+        set text [string map [list "magscale 1 2" $line] [fileutil::cat [file join $cases small.mag]]]
+        swing::read_mag [write magscale.mag $text]
+    } -returnCodes error -match glob -result "*magscale.mag: line 3: \"$line\" is not magscale and two whole numbers above 0"
+}
+
+test read_mag-two-magscales {} -body {
+    set text [string map {"magscale 1 2" "magscale 1 2\nmagscale 1 1"} [fileutil::cat [file join $cases small.mag]]]
+    swing::read_mag [write twice.mag $text]
+} -returnCodes error -match glob -result {*twice.mag: line 4: a second magscale line}
 
 test read_mag-missing {} -body {
     swing::read_mag [file join $scratch none.mag]

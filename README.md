@@ -115,7 +115,10 @@ with it.
 Extraction sees neither a guard ring nor a dummy, so `make check-structure` reads every
 built cell in Magic. It finds a guard ring that is missing, open or not on its net, a
 deep n-well missing under a dnw ring, a missing dummy row, a missing end dummy and
-paint below metal 3 in a decap, and names the cell in each finding. What a cell must carry comes from its line in
+paint below metal 3 in a decap, and names the cell in each finding. It reads each
+saved cell in its own unit (lambda without a `magscale` line, N/D lambda under
+`magscale N D`), so the result does not depend on which cells Magic saved on the
+10 nm grid or on the order in which they are checked. What a cell must carry comes from its line in
 cells/primitives.txt, never from the drawing code. It exits non-zero on any finding,
 and the faults guard_ring and dummy_row of signoff/primitives.toml plant one of each.
 

@@ -554,6 +554,10 @@ failed`` and ``SIGNOFF PASS primitives`` in 101 s, with the worst res_value and
 cap_value given above. The values bench figures come from ``signoff sim
 signoff/primitives.toml values --corner CORNER`` at each corner on the build of commit
 b3560f7, and the first runs at commit df571a2 printed the same figures.
+The rings on the 10 nm grid (ring_p_big, ring_n_big) and the structure check's
+reading of each cell in its own unit were added at commit 67e4f3a, where the same
+command on a clean clone ends in ``569 passed, 0 failed`` and ``SIGNOFF PASS
+primitives`` in 139 s; the two rings' areas above come from that run's report.json.
 The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.

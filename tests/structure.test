@@ -92,18 +92,29 @@ proc session {case dir entries edit {rc ""}} {
     return $found
 }
 
-# Findings of a copy of one built cell, damaged by EDIT
-proc findings {case cell edit {entry ""}} {
+# A folder of the case holding copies of those CELLS that lie in FROM (the build by
+# default); a cell that is not there is left out, for the check to find missing
+proc copies {case cells {from ""}} {
     global scratch built
-    if {$entry eq ""} {
-        set entry [entry $cell]
+    if {$from eq ""} {
+        set from $built
     }
     set dir [file join $scratch $case cells]
     file mkdir $dir
-    if {[file exists [file join $built $cell.mag]]} {
-        file copy [file join $built $cell.mag] $dir
+    foreach cell $cells {
+        if {[file exists [file join $from $cell.mag]]} {
+            file copy -force [file join $from $cell.mag] $dir
+        }
     }
-    return [session $case $dir [list $entry] $edit]
+    return $dir
+}
+
+# Findings of a copy of one built cell, damaged by EDIT
+proc findings {case cell edit {entry ""}} {
+    if {$entry eq ""} {
+        set entry [entry $cell]
+    }
+    return [session $case [copies $case [list $cell]] [list $entry] $edit]
 }
 
 # Magic edits, run in the session on the loaded copy. read_mag gives nm, and box_nm
@@ -229,15 +240,6 @@ test ring-of-other-kind {} -body {
 # orders, under the kit's magicrc and in a session whose unit starts at 10 nm. The big
 # rings are asked for the other rail, so that only a query landing on the ring itself
 # gives the finding.
-proc copies {case cells} {
-    global scratch built
-    set dir [file join $scratch $case cells]
-    file mkdir $dir
-    foreach cell $cells {
-        file copy -force [file join $built $cell.mag] $dir
-    }
-    return $dir
-}
 
 set small_ring [entry ring_p]
 set big_ring_wrong {ring_p_big guard_ring {kind ptap net VDD width 58.405 height 25.570}}
@@ -278,9 +280,7 @@ test plain-session-unit-changes {} -body {
 # 5 nm. Only a query on the ring itself finds VDD.
 foreach {rc name} [list $magicrc kit_rc $plain_rc plain] {
     test hand-written-10nm-ring-$name {} -body {
-        set dir [file join $scratch hand_$name cells]
-        file mkdir $dir
-        file copy -force [file join $root tests cases structure ring_10nm.mag] $dir
+        set dir [copies hand_$name ring_10nm [file join $root tests cases structure]]
         session hand_$name $dir {{ring_10nm guard_ring {kind ptap net VSS width 40 height 19}}} {} $rc
     } -result {{ring_10nm: the p-tap ring is on VDD, not on VSS}}
 }

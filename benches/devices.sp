@@ -1,4 +1,4 @@
-Device characterization: the generator's nfet and pfet geometries as diodes at eight currents and three source biases, and its R
+Device characterization: the generator's nfet and pfet geometries at eight currents, as diodes at three source biases and as copies at low drain voltages, and its R
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -83,6 +83,53 @@ X400 d400 d400 p400 vdd dev_p_cascode
 E400 vgs400 0 p400 d400 1
 .ends point_p_cascode
 
+* a unit's copy at low drain voltages, its gate on a diode at one current
+.subckt drain_n vdd cur=10u
+I0 vdd g {cur}
+X0 g g 0 0 dev_n_unit
+V50 d50 0 0.05
+X50 d50 g 0 0 dev_n_unit
+V75 d75 0 0.075
+X75 d75 g 0 0 dev_n_unit
+V100 d100 0 0.1
+X100 d100 g 0 0 dev_n_unit
+V125 d125 0 0.125
+X125 d125 g 0 0 dev_n_unit
+V150 d150 0 0.15
+X150 d150 g 0 0 dev_n_unit
+V175 d175 0 0.175
+X175 d175 g 0 0 dev_n_unit
+V200 d200 0 0.2
+X200 d200 g 0 0 dev_n_unit
+V250 d250 0 0.25
+X250 d250 g 0 0 dev_n_unit
+V300 d300 0 0.3
+X300 d300 g 0 0 dev_n_unit
+.ends drain_n
+
+.subckt drain_p vdd cur=10u
+I0 g 0 {cur}
+X0 g g vdd vdd dev_p_unit
+V50 vdd d50 0.05
+X50 d50 g vdd vdd dev_p_unit
+V75 vdd d75 0.075
+X75 d75 g vdd vdd dev_p_unit
+V100 vdd d100 0.1
+X100 d100 g vdd vdd dev_p_unit
+V125 vdd d125 0.125
+X125 d125 g vdd vdd dev_p_unit
+V150 vdd d150 0.15
+X150 d150 g vdd vdd dev_p_unit
+V175 vdd d175 0.175
+X175 d175 g vdd vdd dev_p_unit
+V200 vdd d200 0.2
+X200 d200 g vdd vdd dev_p_unit
+V250 vdd d250 0.25
+X250 d250 g vdd vdd dev_p_unit
+V300 vdd d300 0.3
+X300 d300 g vdd vdd dev_p_unit
+.ends drain_p
+
 * devices under test, named by type, geometry and current in uA (1p5 is 1.5 uA)
 Xnunit1 vdd n100 n400 point_n_unit cur=1u
 Xnunit1p5 vdd n100 n400 point_n_unit cur=1.5u
@@ -134,6 +181,23 @@ Xpcascode10 vdd p100 p400 point_p_cascode cur=10u
 Xpcascode16 vdd p100 p400 point_p_cascode cur=16u
 Xpcascode20 vdd p100 p400 point_p_cascode cur=20u
 
+Xndrain1 vdd drain_n cur=1u
+Xndrain1p5 vdd drain_n cur=1.5u
+Xndrain2p5 vdd drain_n cur=2.5u
+Xndrain4 vdd drain_n cur=4u
+Xndrain6 vdd drain_n cur=6u
+Xndrain10 vdd drain_n cur=10u
+Xndrain16 vdd drain_n cur=16u
+Xndrain20 vdd drain_n cur=20u
+
+Xpdrain1 vdd drain_p cur=1u
+Xpdrain1p5 vdd drain_p cur=1.5u
+Xpdrain2p5 vdd drain_p cur=2.5u
+Xpdrain4 vdd drain_p cur=4u
+Xpdrain6 vdd drain_p cur=6u
+Xpdrain10 vdd drain_p cur=10u
+Xpdrain16 vdd drain_p cur=16u
+Xpdrain20 vdd drain_p cur=20u
 * R at 10 uA
 Ir vdd r 10u
 XR r 0 0 dev_r
@@ -162,6 +226,18 @@ foreach type n p
         echo "{$type}_{$geometry}_{$current}_sb{$bias}_gmbs = $&gmbs"
         echo "{$type}_{$geometry}_{$current}_sb{$bias}_id = $&id"
       end
+    end
+  end
+end
+
+* the unit's copies as TYPE_unit_CURRENT_vdsDRAIN_FIGURE, DRAIN in mV
+foreach type n p
+  foreach current 1 1p5 2p5 4 6 10 16 20
+    foreach drain 50 75 100 125 150 175 200 250 300
+      let gds = @m.x{$type}drain{$current}.x{$drain}.xm.msky130_fd_pr__{$type}fet_01v8[gds]
+      let id = abs(@m.x{$type}drain{$current}.x{$drain}.xm.msky130_fd_pr__{$type}fet_01v8[id])
+      echo "{$type}_unit_{$current}_vds{$drain}_gds = $&gds"
+      echo "{$type}_unit_{$current}_vds{$drain}_id = $&id"
     end
   end
 end

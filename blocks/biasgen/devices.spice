@@ -21,19 +21,19 @@ XM d g s b sky130_fd_pr__nfet_01v8 w=80 l=5 nf=16
 
 * pfet unit, quarter and cascode
 .subckt dev_p_unit d g s b
-XM d g s b sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16
+XM d g s b sky130_fd_pr__pfet_01v8 w=80 l=5 nf=16
 .ends dev_p_unit
 
 .subckt dev_p_quarter d g s b
-XM d g s b sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4
+XM d g s b sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4
 .ends dev_p_quarter
 
 .subckt dev_p_cascode d g s b
-XM d g s b sky130_fd_pr__pfet_01v8 w=128 l=4 nf=32
+XM d g s b sky130_fd_pr__pfet_01v8 w=160 l=5 nf=32
 .ends dev_p_cascode
 
 * R of the beta multiplier, two res_xhigh_po segments in series
 .subckt dev_r r0 r1 b
-XR1 r0 mid b sky130_fd_pr__res_xhigh_po_1p41 l=2.03
-XR2 mid r1 b sky130_fd_pr__res_xhigh_po_1p41 l=2.03
+XR1 r0 mid b sky130_fd_pr__res_xhigh_po_1p41 l=1.955
+XR2 mid r1 b sky130_fd_pr__res_xhigh_po_1p41 l=1.955
 .ends dev_r

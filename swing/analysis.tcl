@@ -632,20 +632,8 @@ proc swing::analysis::budget {table corner sizes {vdd {}}} {
         dict set rout ${side}_mirror [expr {$ro_mirror}]
     }
 
-    # Pelgrom: sigma of a 1:1 copy, (g_m/I_D) A_VT sqrt(2/(W L)), with the nfet's
-    # geometry factor of the kit's threshold shift (its delvto)
-    set sigma [dict create]
-    foreach {side type unit} [list sink n $n_unit source p $p_unit] {
-        set size [dict get $sizes ${type}_unit]
-        set w [dict get $size w]
-        set l [dict get $size l]
-        set factor 1.0
-        if {$type eq "n"} {
-            set factor [expr {(0.008 * 8 / $l + 0.992) * (0.035 * 7 / $w + 0.965) * (0.001 * 56 / ($w * $l) + 0.999)}]
-        }
-        set sigma_vt [expr {[dict get $table avt $type] * $factor * sqrt(2.0 / ($w * $l))}]
-        dict set sigma $side [expr {100.0 * [dict get $unit gm] / $current * $sigma_vt}]
-    }
+    set sigma [dict create sink [pelgrom $table $corner $sizes n $current] \
+        source [pelgrom $table $corner $sizes p $current]]
 
     # Swing of each style, and the copy error of the source-follower bias on our units
     set vov_n [dict get $devices MN1 vov]
@@ -667,6 +655,21 @@ proc swing::analysis::budget {table corner sizes {vdd {}}} {
         nodes [dict create VBN $vbn VCN $vcn VBP $vbp VCP $vcp RS $rs] \
         devices $devices knee_sink $knee_sink knee_source $knee_source \
         rout $rout sigma $sigma swing $swing copy $copy
+}
+
+# Pelgrom: sigma in percent of a 1:1 copy of units at a current, (g_m/I_D) A_VT
+# sqrt(2/(W L)), with the nfet's geometry factor of the kit's threshold shift (its delvto)
+proc swing::analysis::pelgrom {table corner sizes type current} {
+    set size [dict get $sizes ${type}_unit]
+    set w [expr {double([dict get $size w])}]
+    set l [expr {double([dict get $size l])}]
+    set factor 1.0
+    if {$type eq "n"} {
+        set factor [expr {(0.008 * 8 / $l + 0.992) * (0.035 * 7 / $w + 0.965) * (0.001 * 56 / ($w * $l) + 0.999)}]
+    }
+    set unit [op $table $corner $type unit $current 0]
+    set sigma_vt [expr {[dict get $table avt $type] * $factor * sqrt(2.0 / ($w * $l))}]
+    expr {100.0 * [dict get $unit gm] / $current * $sigma_vt}
 }
 
 # lambda of a diode point, from I_D = I_0 (1 + lambda V_DS)

@@ -24,10 +24,15 @@ printed() {
   }' "$1"
 }
 
-# every name exactly once in a list of figures
+# every name of the deck exactly once in a list of figures
 complete() {
-  local list=$1 deck=$2 name
-  for name in $(figures "$deck"); do
+  local list=$1 deck=$2 names name
+  names=$(figures "$deck")
+  if [ -z "$names" ] || [ ! -s "$list" ]; then
+    echo "run_core: no figure from $deck" >&2
+    return 1
+  fi
+  for name in $names; do
     if [ "$(grep -c "^$name = " "$list")" -ne 1 ]; then
       echo "run_core: $name missing from $list" >&2
       return 1

@@ -1,6 +1,8 @@
 #!/bin/bash
-# Remakes core_tt.txt and core_mismatch_tt.txt; run from the project root.
+# Remakes core_tt.txt and core_mismatch_tt.txt from the core benches at tt
 set -euo pipefail
+
+cd "$(git rev-parse --show-toplevel)"
 
 config=signoff/biasgen.toml
 runs=build/signoff

@@ -12,7 +12,7 @@ SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef check-structure check-original clean
+.PHONY: all test lef check-structure check-original analysis clean
 
 all: build/.cells
 
@@ -50,3 +50,14 @@ test: all build/.gds
 
 clean:
 	rm -rf build
+
+# Hand analysis: the devices bench at every locked corner and the core benches at tt,
+# then doc/analysis.rst from them
+analysis: all
+	rm -rf build/analysis
+	mkdir -p build/analysis
+	signoff sim signoff/biasgen.toml devices > build/analysis/devices.log 2>&1 || { tail -5 build/analysis/devices.log; exit 1; }
+	tclsh blocks/biasgen/analysis.tcl table build/signoff/biasgen.sim.devices/spec/devices build/analysis/devices.table
+	bash benches/run_core.sh build/analysis > build/analysis/core.log 2>&1 || { tail -5 build/analysis/core.log; exit 1; }
+	tclsh blocks/biasgen/analysis.tcl report build/analysis/devices.table build/analysis/core_tt.txt \
+		build/analysis/core_mismatch_tt.txt doc/analysis.rst

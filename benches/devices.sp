@@ -203,6 +203,7 @@ Ir vdd r 10u
 XR r 0 0 dev_r
 
 .control
+set num_threads=1
 op
 
 * every point as TYPE_GEOMETRY_CURRENT_sbBIAS_FIGURE, BIAS in mV, voltages as

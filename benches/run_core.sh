@@ -1,17 +1,16 @@
 #!/bin/bash
-# Remakes core_tt.txt and core_mismatch_tt.txt from the core benches at tt
+# Writes core_tt.txt and core_mismatch_tt.txt from the core benches at tt into OUT
+# (tests/cases/analysis when not given)
 set -euo pipefail
 
 cd "$(git rev-parse --show-toplevel)"
 
 config=signoff/biasgen.toml
 runs=build/signoff
-out=tests/cases/analysis
+out=${1:-tests/cases/analysis}
+mkdir -p "$out"
 
-commit=$(git rev-parse HEAD)
-if [ -n "$(git status --porcelain -- benches blocks signoff)" ]; then
-  commit="$commit with uncommitted changes"
-fi
+commit=$(git describe --always --dirty --abbrev=7)
 
 # names that a deck prints, from its echo and meas lines
 figures() {

@@ -1,4 +1,4 @@
-Device characterization: the generator's nfet and pfet geometries at eight currents, as diodes at three source biases and as copies at low drain voltages, and its R
+Device characterization: the generator's nfet and pfet geometries at nine currents, as diodes at three source biases and as copies at low drain voltages, and its R
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -139,6 +139,7 @@ Xnunit6 vdd n100 n400 point_n_unit cur=6u
 Xnunit10 vdd n100 n400 point_n_unit cur=10u
 Xnunit16 vdd n100 n400 point_n_unit cur=16u
 Xnunit20 vdd n100 n400 point_n_unit cur=20u
+Xnunit25 vdd n100 n400 point_n_unit cur=25u
 Xnquarter1 vdd n100 n400 point_n_quarter cur=1u
 Xnquarter1p5 vdd n100 n400 point_n_quarter cur=1.5u
 Xnquarter2p5 vdd n100 n400 point_n_quarter cur=2.5u
@@ -147,6 +148,7 @@ Xnquarter6 vdd n100 n400 point_n_quarter cur=6u
 Xnquarter10 vdd n100 n400 point_n_quarter cur=10u
 Xnquarter16 vdd n100 n400 point_n_quarter cur=16u
 Xnquarter20 vdd n100 n400 point_n_quarter cur=20u
+Xnquarter25 vdd n100 n400 point_n_quarter cur=25u
 Xncascode1 vdd n100 n400 point_n_cascode cur=1u
 Xncascode1p5 vdd n100 n400 point_n_cascode cur=1.5u
 Xncascode2p5 vdd n100 n400 point_n_cascode cur=2.5u
@@ -155,6 +157,7 @@ Xncascode6 vdd n100 n400 point_n_cascode cur=6u
 Xncascode10 vdd n100 n400 point_n_cascode cur=10u
 Xncascode16 vdd n100 n400 point_n_cascode cur=16u
 Xncascode20 vdd n100 n400 point_n_cascode cur=20u
+Xncascode25 vdd n100 n400 point_n_cascode cur=25u
 
 Xpunit1 vdd p100 p400 point_p_unit cur=1u
 Xpunit1p5 vdd p100 p400 point_p_unit cur=1.5u
@@ -164,6 +167,7 @@ Xpunit6 vdd p100 p400 point_p_unit cur=6u
 Xpunit10 vdd p100 p400 point_p_unit cur=10u
 Xpunit16 vdd p100 p400 point_p_unit cur=16u
 Xpunit20 vdd p100 p400 point_p_unit cur=20u
+Xpunit25 vdd p100 p400 point_p_unit cur=25u
 Xpquarter1 vdd p100 p400 point_p_quarter cur=1u
 Xpquarter1p5 vdd p100 p400 point_p_quarter cur=1.5u
 Xpquarter2p5 vdd p100 p400 point_p_quarter cur=2.5u
@@ -172,6 +176,7 @@ Xpquarter6 vdd p100 p400 point_p_quarter cur=6u
 Xpquarter10 vdd p100 p400 point_p_quarter cur=10u
 Xpquarter16 vdd p100 p400 point_p_quarter cur=16u
 Xpquarter20 vdd p100 p400 point_p_quarter cur=20u
+Xpquarter25 vdd p100 p400 point_p_quarter cur=25u
 Xpcascode1 vdd p100 p400 point_p_cascode cur=1u
 Xpcascode1p5 vdd p100 p400 point_p_cascode cur=1.5u
 Xpcascode2p5 vdd p100 p400 point_p_cascode cur=2.5u
@@ -180,6 +185,7 @@ Xpcascode6 vdd p100 p400 point_p_cascode cur=6u
 Xpcascode10 vdd p100 p400 point_p_cascode cur=10u
 Xpcascode16 vdd p100 p400 point_p_cascode cur=16u
 Xpcascode20 vdd p100 p400 point_p_cascode cur=20u
+Xpcascode25 vdd p100 p400 point_p_cascode cur=25u
 
 Xndrain1 vdd drain_n cur=1u
 Xndrain1p5 vdd drain_n cur=1.5u
@@ -189,6 +195,7 @@ Xndrain6 vdd drain_n cur=6u
 Xndrain10 vdd drain_n cur=10u
 Xndrain16 vdd drain_n cur=16u
 Xndrain20 vdd drain_n cur=20u
+Xndrain25 vdd drain_n cur=25u
 
 Xpdrain1 vdd drain_p cur=1u
 Xpdrain1p5 vdd drain_p cur=1.5u
@@ -198,6 +205,7 @@ Xpdrain6 vdd drain_p cur=6u
 Xpdrain10 vdd drain_p cur=10u
 Xpdrain16 vdd drain_p cur=16u
 Xpdrain20 vdd drain_p cur=20u
+Xpdrain25 vdd drain_p cur=25u
 * R at 10 uA
 Ir vdd r 10u
 XR r 0 0 dev_r
@@ -210,7 +218,7 @@ op
 * magnitudes
 foreach type n p
   foreach geometry unit quarter cascode
-    foreach current 1 1p5 2p5 4 6 10 16 20
+    foreach current 1 1p5 2p5 4 6 10 16 20 25
       foreach bias 0 100 400
         let vgs = v(x{$type}{$geometry}{$current}.vgs{$bias})
         let vth = abs(@m.x{$type}{$geometry}{$current}.x{$bias}.xm.msky130_fd_pr__{$type}fet_01v8[vth])
@@ -233,7 +241,7 @@ end
 
 * the unit's copies as TYPE_unit_CURRENT_vdsDRAIN_FIGURE, DRAIN in mV
 foreach type n p
-  foreach current 1 1p5 2p5 4 6 10 16 20
+  foreach current 1 1p5 2p5 4 6 10 16 20 25
     foreach drain 50 75 100 125 150 175 200 250 300
       let gds = @m.x{$type}drain{$current}.x{$drain}.xm.msky130_fd_pr__{$type}fet_01v8[gds]
       let id = abs(@m.x{$type}drain{$current}.x{$drain}.xm.msky130_fd_pr__{$type}fet_01v8[id])

@@ -8,7 +8,7 @@ namespace eval swing::analysis {
     # Grid of the characterization bench (benches/devices.sp)
     variable types {n p}
     variable geometries {unit quarter cascode}
-    variable currents {1 1.5 2.5 4 6 10 16 20}
+    variable currents {1 1.5 2.5 4 6 10 16 20 25}
     variable biases {0 100 400}
     variable drains {50 75 100 125 150 175 200 250 300}
     variable figures {vgs vth vdsat gm gds gmbs id}
@@ -121,7 +121,7 @@ proc swing::analysis::bisect {function lo hi what} {
     if {($flo < 0) == ($fhi < 0)} {
         error "$what: no solution between $lo and $hi"
     }
-    for {set step 0} {$step < 100} {incr step} {
+    for {set step 0} {$step < 48} {incr step} {
         set mid [expr {0.5 * ($lo + $hi)}]
         set fmid [{*}$function $mid]
         if {($fmid < 0) == ($flo < 0)} {
@@ -142,6 +142,10 @@ proc swing::analysis::body_ratio {twophi} {
 }
 
 proc swing::analysis::body_fit {d100 d400 what} {
+    variable fits
+    if {[info exists fits($d100,$d400)]} {
+        return $fits($d100,$d400)
+    }
     if {$d100 <= 0 || $d400 <= $d100} {
         error "$what: the body-effect rises $d100 and $d400 V cannot be fitted"
     }
@@ -154,7 +158,7 @@ proc swing::analysis::body_fit {d100 d400 what} {
     }} $ratio] [expr {log(1e-6)}] [expr {log(1e4)}] $what]
     set twophi [expr {exp($twophi)}]
     set gamma [expr {$d100 / (sqrt($twophi + 0.1) - sqrt($twophi))}]
-    list $gamma $twophi
+    set fits($d100,$d400) [list $gamma $twophi]
 }
 
 proc swing::analysis::body_rise {gamma twophi vsb} {
@@ -419,75 +423,93 @@ proc swing::analysis::check_corners {table corners} {
     }
 }
 
-# Operating point of a geometry at a current in A and a source bias in V: vgs, vth,
-# vdsat, gm, gds and gmbs. V_GS and V_T follow the body-effect fit in the bias, the
-# others run linearly between the bias points; over current, voltages are interpolated
-# in ln I and conductances in ln g against ln I.
-proc swing::analysis::op {table corner type geometry current vsb} {
+# The two grid currents around a current in uA, and where it lies between them in ln I
+proc swing::analysis::bracket {current what} {
     variable currents
-    variable biases
-
-    set what "$type $geometry at $corner"
-    if {$vsb < 0 || $vsb > 0.6} {
-        error "$what: a source bias of $vsb V lies outside 0 to 0.6 V"
+    set first [lindex $currents 0]
+    set last [lindex $currents end]
+    if {$current < $first * (1 - 1e-9) || $current > $last * (1 + 1e-9)} {
+        error "$what: [format %.4g $current] uA lies outside the table's $first to $last uA"
     }
-    set columns [dict create]
-    foreach grid $currents {
-        set points {}
-        foreach bias $biases {
-            lappend points [dict get $table point [point_key $corner $type $geometry $grid $bias]]
-        }
-        lassign $points p0 p100 p400
-        foreach figure {vgs vth} {
-            set base [dict get $p0 $figure]
-            lassign [body_fit [expr {[dict get $p100 $figure] - $base}] \
-                [expr {[dict get $p400 $figure] - $base}] "$what, $figure at $grid uA"] gamma twophi
-            dict lappend columns $figure [expr {$base + [body_rise $gamma $twophi $vsb]}]
-        }
-        foreach figure {vdsat gm gds gmbs} {
-            set ys [list [dict get $p0 $figure] [dict get $p100 $figure] [dict get $p400 $figure]]
-            if {$vsb <= 0.4} {
-                set value [interpolate {0 0.1 0.4} $ys $vsb $what]
-            } else {
-                set value [expr {[lindex $ys 2] + ($vsb - 0.4) * ([lindex $ys 2] - [lindex $ys 1]) / 0.3}]
-            }
-            dict lappend columns $figure $value
-        }
-    }
+    for {set i 1} {$i < [llength $currents] - 1 && $current > [lindex $currents $i]} {incr i} {}
+    set low [lindex $currents [expr {$i - 1}]]
+    set high [lindex $currents $i]
+    list $low $high [expr {log($current / double($low)) / log($high / double($low))}]
+}
 
+# Figures of one grid point at a source bias: V_GS and V_T through the body-effect fit,
+# the others linear between the bias points (and on past 0.4 V along the last segment)
+proc swing::analysis::at_bias {table corner type geometry grid vsb what} {
+    set p0 [dict get $table point [list $corner $type $geometry $grid 0]]
+    set p100 [dict get $table point [list $corner $type $geometry $grid 100]]
+    set p400 [dict get $table point [list $corner $type $geometry $grid 400]]
     set result [dict create]
-    set at [expr {$current * 1e6}]
-    foreach figure {vgs vth vdsat} {
-        dict set result $figure [interpolate $currents [dict get $columns $figure] $at $what log]
+    foreach figure {vgs vth} {
+        set base [dict get $p0 $figure]
+        lassign [body_fit [expr {[dict get $p100 $figure] - $base}] \
+            [expr {[dict get $p400 $figure] - $base}] "$what, $figure at $grid uA"] gamma twophi
+        dict set result $figure [expr {$base + [body_rise $gamma $twophi $vsb]}]
     }
-    foreach figure {gm gds gmbs} {
-        set logs [lmap value [dict get $columns $figure] {expr {log($value)}}]
-        dict set result $figure [expr {exp([interpolate $currents $logs $at $what log])}]
+    foreach figure {vdsat gm gds gmbs} {
+        set y0 [dict get $p0 $figure]
+        set y100 [dict get $p100 $figure]
+        set y400 [dict get $p400 $figure]
+        if {$vsb <= 0.1} {
+            dict set result $figure [expr {$y0 + $vsb / 0.1 * ($y100 - $y0)}]
+        } else {
+            dict set result $figure [expr {$y100 + ($vsb - 0.1) / 0.3 * ($y400 - $y100)}]
+        }
     }
     return $result
 }
 
-# Output conductance of a unit at a current and a low drain voltage, from the copies
-# at 50 to 300 mV and the diode point above them; ln g runs linearly in V_DS
-proc swing::analysis::unit_gds {table corner type current vds} {
-    variable currents
-    variable drains
-
-    set what "$type unit at $corner"
-    set logs {}
-    foreach grid $currents {
-        set xs {}
-        set ys {}
-        foreach drain $drains {
-            lappend xs [expr {$drain / 1000.0}]
-            lappend ys [expr {log([dict get $table drain [list $corner $type $grid $drain] gds])}]
-        }
-        set diode [dict get $table point [point_key $corner $type unit $grid 0]]
-        lappend xs [dict get $diode vgs]
-        lappend ys [expr {log([dict get $diode gds])}]
-        lappend logs [interpolate $xs $ys $vds "$what, V_DS at $grid uA"]
+# Operating point of a geometry at a current in A and a source bias in V: vgs, vth,
+# vdsat, gm, gds and gmbs. Over current, voltages are interpolated in ln I and
+# conductances in ln g against ln I.
+proc swing::analysis::op {table corner type geometry current vsb} {
+    set what "$type $geometry at $corner"
+    if {$vsb < 0 || $vsb > 0.6 + 1e-9} {
+        error "$what: a source bias of $vsb V lies outside 0 to 0.6 V"
     }
-    expr {exp([interpolate $currents $logs [expr {$current * 1e6}] $what log])}
+    lassign [bracket [expr {$current * 1e6}] $what] low high t
+    set a [at_bias $table $corner $type $geometry $low $vsb $what]
+    set b [at_bias $table $corner $type $geometry $high $vsb $what]
+    set result [dict create]
+    foreach figure {vgs vth vdsat} {
+        dict set result $figure [expr {[dict get $a $figure] + $t * ([dict get $b $figure] - [dict get $a $figure])}]
+    }
+    foreach figure {gm gds gmbs} {
+        set ya [expr {log([dict get $a $figure])}]
+        set yb [expr {log([dict get $b $figure])}]
+        dict set result $figure [expr {exp($ya + $t * ($yb - $ya))}]
+    }
+    return $result
+}
+
+# A unit's figure at a grid current and a low drain voltage, from its copies at 50 to
+# 300 mV with the diode point above them, linear in V_DS
+proc swing::analysis::at_drain {table corner type grid vds figure what} {
+    variable drains
+    set xs {}
+    set ys {}
+    foreach drain $drains {
+        lappend xs [expr {$drain / 1000.0}]
+        lappend ys [dict get $table drain [list $corner $type $grid $drain] $figure]
+    }
+    set diode [dict get $table point [list $corner $type unit $grid 0]]
+    lappend xs [dict get $diode vgs]
+    lappend ys [dict get $diode $figure]
+    interpolate $xs $ys $vds "$what, V_DS at $grid uA"
+}
+
+# Output conductance of a unit at a current and a low drain voltage; ln g runs linearly
+# in V_DS and in ln I
+proc swing::analysis::unit_gds {table corner type current vds} {
+    set what "$type unit at $corner"
+    lassign [bracket [expr {$current * 1e6}] $what] low high t
+    set ya [expr {log([at_drain $table $corner $type $low $vds gds $what])}]
+    set yb [expr {log([at_drain $table $corner $type $high $vds gds $what])}]
+    expr {exp($ya + $t * ($yb - $ya))}
 }
 
 # Sizes of the generator's geometries from the device cells: w, l and nf by geometry
@@ -528,29 +550,25 @@ proc swing::analysis::sizes {path} {
     return $result
 }
 
-# The beta multiplier: MN1 (a unit) at I against MN2 (four units, I/4 each) with its
-# source on R, drains held equal by the cascodes, K = 4
-proc swing::analysis::bmr_balance {table corner r current} {
-    set unit [op $table $corner n unit $current 0]
-    set shared [op $table $corner n unit [expr {$current / 4.0}] [expr {$current * $r}]]
-    expr {[dict get $unit vgs] - [dict get $shared vgs] - $current * $r}
-}
-
-# R that gives a current at a corner, with at most 0.3 V across it
-proc swing::analysis::resistor_for {table corner current} {
-    bisect [list apply {{table corner current r} {
-        swing::analysis::bmr_balance $table $corner $r $current
-    }} $table $corner $current] 100.0 [expr {0.3 / $current}] "R for [expr {$current * 1e6}] uA at $corner"
-}
-
-# Current that the generator delivers at a corner with the resistance R
-proc swing::analysis::delivered {table corner r} {
-    variable currents
-    set lo [expr {4e-6 * [lindex $currents 0]}]
-    set hi [expr {1e-6 * [lindex $currents end]}]
-    bisect [list apply {{table corner r current} {
-        swing::analysis::bmr_balance $table $corner $r $current
-    }} $table $corner $r] $lo $hi "the current at $corner"
+# Extra V_GS that a unit needs to carry its current at a low V_DS, where it sits near
+# the edge of saturation: (I - I_D(V_DS))/g_m, with I_D(V_DS) from the copies at the
+# diode's V_GS, taken over current in ln I
+proc swing::analysis::lift {table corner type current vds} {
+    set what "$type unit at $corner"
+    lassign [bracket [expr {$current * 1e6}] $what] low high t
+    set lifts {}
+    foreach grid [list $low $high] {
+        set diode [dict get $table point [list $corner $type unit $grid 0]]
+        set amps [expr {$grid * 1e-6}]
+        if {$vds >= [dict get $diode vgs]} {
+            lappend lifts 0.0
+        } else {
+            set id [at_drain $table $corner $type $grid $vds id $what]
+            lappend lifts [expr {($amps - $id) / [dict get $diode gm]}]
+        }
+    }
+    lassign $lifts a b
+    expr {$a + $t * ($b - $a)}
 }
 
 # V_DS of a mirror device under its cascode: x = top - V_GS(cascode at V_SB = base + x)
@@ -562,58 +580,123 @@ proc swing::analysis::under_cascode {table corner type current top base} {
     }} $table $corner $type $current $top $base] 0.0 $hi "V_DS under the $type cascode at $corner"
 }
 
-# Every budget of the design at one corner, at its own supply or at vdd
-proc swing::analysis::budget {table corner sizes {vdd {}}} {
+# Bias of the generator at a beta-multiplier current I: the nodes, the V_DS of the
+# mirror devices under their cascodes, and the currents of the feeders MP5 and MN5.
+# MN1 and MP3 sit near the edge of saturation and need a little more V_GS than as
+# diodes; the feeders are saturated and copy that as extra current, which moves VCN and
+# VCP and so the V_DS of MN1 and MP3 again. A few passes settle it.
+proc swing::analysis::solve {table corner current r vdd} {
+    set quarter [expr {$current / 4.0}]
+    set rs [expr {$current * $r}]
+    set n_unit [op $table $corner n unit $current 0]
+    set p_unit [op $table $corner p unit $current 0]
+
+    set lift_n 0.0
+    set lift_p 0.0
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set feed_p [expr {$current + [dict get $p_unit gm] * $lift_p}]
+        set feed_n [expr {$current + [dict get $n_unit gm] * $lift_n}]
+        set vcn [dict get [op $table $corner n quarter $feed_p 0] vgs]
+        set vsg_quarter [dict get [op $table $corner p quarter $feed_n 0] vgs]
+        set x1 [under_cascode $table $corner n $current $vcn 0]
+        set x2 [under_cascode $table $corner n $quarter [expr {$vcn - $rs}] $rs]
+        set xp [under_cascode $table $corner p $current $vsg_quarter 0]
+        set next_n [lift $table $corner n $current $x1]
+        set next_p [lift $table $corner p $current $xp]
+        set change [expr {max(abs($next_n - $lift_n), abs($next_p - $lift_p))}]
+        set lift_n $next_n
+        set lift_p $next_p
+        if {$change < 1e-7} {
+            break
+        }
+    }
+    if {$change >= 1e-7} {
+        error "the bias at $corner and [expr {$current * 1e6}] uA does not settle"
+    }
+
+    dict create current $current rs $rs x1 $x1 x2 $x2 xp $xp \
+        feed_n $feed_n feed_p $feed_p lift_n $lift_n lift_p $lift_p \
+        lift_shared [lift $table $corner n $quarter $x2] \
+        vbn [expr {[dict get $n_unit vgs] + $lift_n}] vcn $vcn \
+        vbp [expr {$vdd - [dict get $p_unit vgs] - $lift_p}] vcp [expr {$vdd - $vsg_quarter}]
+}
+
+# The beta multiplier: MN1 (a unit) at I against MN2 (four units, I/4 each) with its
+# source on R, K = 4
+proc swing::analysis::bmr_balance {table corner r current} {
+    set bias [solve $table $corner $current $r 1.8]
+    set shared [op $table $corner n unit [expr {$current / 4.0}] [expr {$current * $r}]]
+    expr {[dict get $bias vbn] - [dict get $shared vgs] - [dict get $bias lift_shared] - $current * $r}
+}
+
+# R that gives a current at a corner, with 10 to 100 mV across it
+proc swing::analysis::resistor_for {table corner current} {
+    bisect [list apply {{table corner current r} {
+        swing::analysis::bmr_balance $table $corner $r $current
+    }} $table $corner $current] [expr {0.01 / $current}] [expr {0.1 / $current}] "R for [expr {$current * 1e6}] uA at $corner"
+}
+
+# Current that the generator delivers at a corner with the resistance R, with room in
+# the table for MN2's quarter and the feeders' extra current
+proc swing::analysis::delivered {table corner r} {
+    variable currents
+    set lo [expr {4e-6 * [lindex $currents 0]}]
+    set hi [expr {0.8e-6 * [lindex $currents end]}]
+    bisect [list apply {{table corner r current} {
+        swing::analysis::bmr_balance $table $corner $r $current
+    }} $table $corner $r] $lo $hi "the current at $corner"
+}
+
+# Every budget of the design at one corner, at its own supply or at vdd, and at the
+# current it delivers unless one is given
+proc swing::analysis::budget {table corner sizes {vdd {}} {current {}}} {
     variable output_v
     if {$vdd eq ""} {
         set vdd [dict get $table corner $corner vdd]
     }
     set r [dict get $table corner $corner r_ohm]
-    set current [delivered $table $corner $r]
+    if {$current eq ""} {
+        set current [delivered $table $corner $r]
+    }
     set quarter_current [expr {$current / 4.0}]
-    set rs [expr {$current * $r}]
+    set bias [solve $table $corner $current $r $vdd]
+    dict with bias {}
 
     set n_unit [op $table $corner n unit $current 0]
-    set n_quarter [op $table $corner n quarter $current 0]
     set p_unit [op $table $corner p unit $current 0]
-    set p_quarter [op $table $corner p quarter $current 0]
-    set vbn [dict get $n_unit vgs]
-    set vcn [dict get $n_quarter vgs]
-    set vbp [expr {$vdd - [dict get $p_unit vgs]}]
-    set vcp [expr {$vdd - [dict get $p_quarter vgs]}]
-
-    # Mirror devices under their cascodes
-    set x1 [under_cascode $table $corner n $current $vcn 0]
-    set x2 [under_cascode $table $corner n $quarter_current [expr {$vcn - $rs}] $rs]
-    set xp [under_cascode $table $corner p $current [dict get $p_quarter vgs] 0]
+    set n_feed [op $table $corner n unit $feed_n 0]
+    set p_feed [op $table $corner p unit $feed_p 0]
+    set n_quarter [op $table $corner n quarter $feed_p 0]
+    set p_quarter [op $table $corner p quarter $feed_n 0]
     set n_cascode [op $table $corner n cascode $current $x1]
     set n2_cascode [op $table $corner n cascode $quarter_current [expr {$rs + $x2}]]
     set p_cascode [op $table $corner p cascode $current $xp]
     set n_shared [op $table $corner n unit $quarter_current $rs]
 
-    # Device, V_DS (a magnitude), its operating point
+    # Device, V_DS (a magnitude), its operating point and the V_GS it needs over that
+    # point's (near the edge of saturation)
     set rows [list \
-        MN1 $x1 $n_unit \
-        MN2 $x2 $n_shared \
-        MNO $x1 $n_unit \
-        MN5 $vcp $n_unit \
-        MNB $vcn $n_quarter \
-        MN1C [expr {$vbn - $x1}] $n_cascode \
-        MN2C [expr {$vbp - $rs - $x2}] $n2_cascode \
-        MNOC [expr {$output_v - $x1}] $n_cascode \
-        MP3 $xp $p_unit \
-        MP4 $xp $p_unit \
-        MPO $xp $p_unit \
-        MP5 [expr {$vdd - $vcn}] $p_unit \
-        MPB [dict get $p_quarter vgs] $p_quarter \
-        MP3C [expr {$vdd - $xp - $vbp}] $p_cascode \
-        MP4C [expr {$vdd - $xp - $vbn}] $p_cascode \
-        MPOC [expr {$vdd - $xp - $output_v}] $p_cascode]
+        MN1 $x1 $n_unit $lift_n \
+        MN2 $x2 $n_shared $lift_shared \
+        MNO $x1 $n_unit $lift_n \
+        MN5 $vcp $n_feed 0 \
+        MNB $vcn $n_quarter 0 \
+        MN1C [expr {$vbn - $x1}] $n_cascode 0 \
+        MN2C [expr {$vbp - $rs - $x2}] $n2_cascode 0 \
+        MNOC [expr {$output_v - $x1}] $n_cascode 0 \
+        MP3 $xp $p_unit $lift_p \
+        MP4 $xp $p_unit $lift_p \
+        MPO $xp $p_unit $lift_p \
+        MP5 [expr {$vdd - $vcn}] $p_feed 0 \
+        MPB [expr {$vdd - $vcp}] $p_quarter 0 \
+        MP3C [expr {$vdd - $xp - $vbp}] $p_cascode 0 \
+        MP4C [expr {$vdd - $xp - $vbn}] $p_cascode 0 \
+        MPOC [expr {$vdd - $xp - $output_v}] $p_cascode 0]
     set devices [dict create]
-    foreach {name vds point} $rows {
+    foreach {name vds point extra} $rows {
         set vdsat [dict get $point vdsat]
         dict set devices $name [dict create vds $vds vdsat $vdsat margin [expr {$vds - $vdsat}] \
-            vov [expr {[dict get $point vgs] - [dict get $point vth]}]]
+            vov [expr {[dict get $point vgs] + $extra - [dict get $point vth]}]]
     }
 
     # Compliance knees, the source's as a distance from VDD
@@ -651,7 +734,7 @@ proc swing::analysis::budget {table corner sizes {vdd {}}} {
         notes [copy_notes $lambda $vt_n $vov_n] \
         first [copy_first $lambda $vt_n]]
 
-    dict create corner $corner vdd $vdd current $current r $r \
+    dict create corner $corner vdd $vdd current $current r $r feed_n $feed_n feed_p $feed_p \
         nodes [dict create VBN $vbn VCN $vcn VBP $vbp VCP $vcp RS $rs] \
         devices $devices knee_sink $knee_sink knee_source $knee_source \
         rout $rout sigma $sigma swing $swing copy $copy
@@ -689,10 +772,10 @@ namespace eval swing::analysis {
     }
 }
 
-proc swing::analysis::headroom {table corner sizes} {
+proc swing::analysis::headroom {table corner sizes {current {}}} {
     variable low_vdd
     variable branches
-    set low [budget $table $corner $sizes $low_vdd]
+    set low [budget $table $corner $sizes $low_vdd $current]
     set result [dict create current [dict get $low current]]
     foreach {branch device -} $branches {
         dict set result $branch [dict get $low devices $device margin]

@@ -105,7 +105,7 @@ proc swing::report::figure {results name} {
 proc swing::report::comparison {table sizes core mismatch} {
     set corner tt
     set budget [swing::analysis::budget $table $corner $sizes]
-    set headroom [swing::analysis::headroom $table $corner $sizes]
+    set headroom [swing::analysis::headroom $table $corner $sizes [dict get $budget current]]
     set devices [dict get $budget devices]
     set rows {}
 
@@ -167,7 +167,8 @@ proc swing::report::analysis {table corners sizes core mismatch command} {
     set found {}
     foreach corner $names {
         dict set budgets $corner [swing::analysis::budget $table $corner $sizes]
-        dict set headrooms $corner [swing::analysis::headroom $table $corner $sizes]
+        dict set headrooms $corner [swing::analysis::headroom $table $corner $sizes \
+            [dict get $budgets $corner current]]
         lappend found {*}[swing::analysis::findings [dict get $budgets $corner] [dict get $headrooms $corner]]
     }
     set out {}
@@ -179,7 +180,7 @@ proc swing::report::analysis {table corners sizes core mismatch command} {
     lappend out "It recomputes the figures of the two lecture notes, then sizes and budgets the generator\
         from our own devices at every corner of signoff/biasgen.limits.toml." ""
     lappend out "The characterization bench (benches/devices.sp) runs each geometry of\
-        blocks/biasgen/devices.spice as a diode at eight currents from 1 to 20 uA, with its source on the\
+        blocks/biasgen/devices.spice as a diode at nine currents from 1 to 25 uA, with its source on the\
         body and 0.1 V and 0.4 V off it, and each unit as a copy at drain voltages from 50 to 300 mV.\
         It prints the kit model's V_GS, V_T, V_dsat, g_m, g_ds and g_mb at every point, and the\
         resistance of R. We interpolate these in current (voltages in ln I, conductances in ln g against ln I)\

@@ -34,6 +34,6 @@ XM d g s b sky130_fd_pr__pfet_01v8 w=160 l=5 nf=32
 
 * R of the beta multiplier, two res_xhigh_po segments in series
 .subckt dev_r r0 r1 b
-XR1 r0 mid b sky130_fd_pr__res_xhigh_po_1p41 l=1.955
-XR2 mid r1 b sky130_fd_pr__res_xhigh_po_1p41 l=1.955
+XR1 r0 mid b sky130_fd_pr__res_xhigh_po_1p41 l=2.0
+XR2 mid r1 b sky130_fd_pr__res_xhigh_po_1p41 l=2.0
 .ends dev_r

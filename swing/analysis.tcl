@@ -637,11 +637,11 @@ proc swing::analysis::resistor_for {table corner current} {
 }
 
 # Current that the generator delivers at a corner with the resistance R, with room in
-# the table for MN2's quarter and the feeders' extra current
+# the table for MN2's quarter and the feeders' extra current, and at most 0.1 V on R
 proc swing::analysis::delivered {table corner r} {
     variable currents
     set lo [expr {4e-6 * [lindex $currents 0]}]
-    set hi [expr {0.8e-6 * [lindex $currents end]}]
+    set hi [expr {min(0.8e-6 * [lindex $currents end], 0.1 / $r)}]
     bisect [list apply {{table corner r current} {
         swing::analysis::bmr_balance $table $corner $r $current
     }} $table $corner $r] $lo $hi "the current at $corner"

@@ -96,6 +96,12 @@ echo "mp3_vdsat = $&mp3_vdsat"
 echo "mpo_vds = $&mpo_vds"
 echo "mpo_vdsat = $&mpo_vdsat"
 
+* output cascodes' conductance at their own V_DS
+let mnoc_gds = @m.xmnoc.xm.msky130_fd_pr__nfet_01v8[gds]
+let mpoc_gds = @m.xmpoc.xm.msky130_fd_pr__pfet_01v8[gds]
+echo "mnoc_gds = $&mnoc_gds"
+echo "mpoc_gds = $&mpoc_gds"
+
 * headroom at 1.62 V
 alter vdd dc=1.62
 op

@@ -664,6 +664,16 @@ proc swing::analysis::budget {table corner sizes {vdd {}} {current {}}} {
 
     set n_unit [op $table $corner n unit $current 0]
     set p_unit [op $table $corner p unit $current 0]
+    set n_shared [op $table $corner n unit $quarter_current $rs]
+
+    # A unit near the edge of saturation sits at the V_GS that would carry a little more
+    # current in saturation; its V_dsat and r_ds are taken at that V_GS
+    set n_at [expr {$current + [dict get $n_unit gm] * $lift_n}]
+    set p_at [expr {$current + [dict get $p_unit gm] * $lift_p}]
+    set n_lifted [op $table $corner n unit $n_at 0]
+    set p_lifted [op $table $corner p unit $p_at 0]
+    set shared_lifted [op $table $corner n unit \
+        [expr {$quarter_current + [dict get $n_shared gm] * $lift_shared}] $rs]
     set n_feed [op $table $corner n unit $feed_n 0]
     set p_feed [op $table $corner p unit $feed_p 0]
     set n_quarter [op $table $corner n quarter $feed_p 0]
@@ -671,22 +681,21 @@ proc swing::analysis::budget {table corner sizes {vdd {}} {current {}}} {
     set n_cascode [op $table $corner n cascode $current $x1]
     set n2_cascode [op $table $corner n cascode $quarter_current [expr {$rs + $x2}]]
     set p_cascode [op $table $corner p cascode $current $xp]
-    set n_shared [op $table $corner n unit $quarter_current $rs]
 
     # Device, V_DS (a magnitude), its operating point and the V_GS it needs over that
-    # point's (near the edge of saturation)
+    # point's
     set rows [list \
-        MN1 $x1 $n_unit $lift_n \
-        MN2 $x2 $n_shared $lift_shared \
-        MNO $x1 $n_unit $lift_n \
+        MN1 $x1 $n_lifted 0 \
+        MN2 $x2 $shared_lifted 0 \
+        MNO $x1 $n_lifted 0 \
         MN5 $vcp $n_feed 0 \
         MNB $vcn $n_quarter 0 \
         MN1C [expr {$vbn - $x1}] $n_cascode 0 \
         MN2C [expr {$vbp - $rs - $x2}] $n2_cascode 0 \
         MNOC [expr {$output_v - $x1}] $n_cascode 0 \
-        MP3 $xp $p_unit $lift_p \
-        MP4 $xp $p_unit $lift_p \
-        MPO $xp $p_unit $lift_p \
+        MP3 $xp $p_lifted 0 \
+        MP4 $xp $p_lifted 0 \
+        MPO $xp $p_lifted 0 \
         MP5 [expr {$vdd - $vcn}] $p_feed 0 \
         MPB [expr {$vdd - $vcp}] $p_quarter 0 \
         MP3C [expr {$vdd - $xp - $vbp}] $p_cascode 0 \
@@ -706,13 +715,15 @@ proc swing::analysis::budget {table corner sizes {vdd {}} {current {}}} {
     # R_out: the cascode's r_o times its gain over the mirror device's r_ds at its own
     # V_DS, and the limit g_m r_o^2 with the mirror device saturated
     set rout [dict create]
-    foreach {side type x cascode unit} [list sink n $x1 $n_cascode $n_unit source p $xp $p_cascode $p_unit] {
+    foreach {side type x cascode unit at} [list sink n $x1 $n_cascode $n_unit $n_at \
+            source p $xp $p_cascode $p_unit $p_at] {
         set ro_cascode [expr {1.0 / [dict get $cascode gds]}]
-        set ro_mirror [expr {1.0 / [unit_gds $table $corner $type $current $x]}]
+        set ro_mirror [expr {1.0 / [unit_gds $table $corner $type $at $x]}]
         set gain [expr {([dict get $cascode gm] + [dict get $cascode gmbs]) * $ro_cascode}]
         dict set rout $side [expr {$ro_cascode + $ro_mirror + $gain * $ro_mirror}]
         dict set rout ${side}_limit [expr {[dict get $cascode gm] * $ro_cascode / [dict get $unit gds]}]
-        dict set rout ${side}_mirror [expr {$ro_mirror}]
+        dict set rout ${side}_mirror $ro_mirror
+        dict set rout ${side}_cascode_gds [dict get $cascode gds]
     }
 
     set sigma [dict create sink [pelgrom $table $corner $sizes n $current] \

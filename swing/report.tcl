@@ -235,11 +235,16 @@ proc swing::report::analysis {table corners sizes core mismatch command} {
     }
     lappend rows [list r "[llength [dict get $sizes r]] segments of w 1.41" [join [dict get $sizes r] ", "] "" ""]
     lappend out [table {Geometry "W (um)" "L (um)" nf W/L} $rows] ""
+    set ratios [lmap corner $names {
+        dict get [parameters $table $corner $sizes n unit 10] gm_id
+    }]
     lappend out "Square-law parameters of each point below are those of the kit's model at that point:\
         V_T is the model's threshold, k' = 2 I_D / ((W/L) (V_GS - V_T)^2), lambda = g_ds / (I_D - g_ds V_DS)\
         at V_DS = V_GS, gamma comes from the rise of V_T at V_SB = 0.1 V and 0.4 V, and V_dsat is the\
-        model's. Note that at 10 uA the units sit in moderate inversion (g_m/I_D of 13 to 20 /V), so k'\
-        depends on the current." ""
+        model's. Note that at 10 uA the nfet units sit in moderate inversion (g_m/I_D of\
+        [format %.1f [tcl::mathfunc::min {*}$ratios]] to [format %.1f [tcl::mathfunc::max {*}$ratios]] /V),\
+        so k' depends on the current, and that at the cold corners MN2, at a quarter of the current,\
+        is in weak inversion with V_GS below V_T." ""
     foreach {type geometry} {n unit n quarter p unit p quarter} {
         foreach current {10 16} {
             lappend out "**$type $geometry at $current uA**" ""
@@ -260,11 +265,15 @@ proc swing::report::analysis {table corners sizes core mismatch command} {
     set vov [expr {[dict get $tt vgs] - [dict get $tt vth]}]
     set needed [swing::analysis::resistor_for $table tt 10e-6]
     lappend out "With K = 4 the loop holds V_GS(MN1) = V_GS(MN2) + I R, where MN2 is four units at\
-        I/4 each with its source at I R. Solved on the device table, R for 10 uA at tt is\
-        [format %.0f $needed] Ohm. The notes' square law with the model's V_T gives\
-        R = V_ov/(2 I) = [format %.0f [expr {$vov / 20e-6}]] Ohm, and 1/g_m of MN1 at 10 uA is\
-        [format %.0f [expr {1.0 / [dict get $tt gm]}]] Ohm. The square law fails because the units sit in\
-        moderate inversion, where g_m is well below 2 I/V_ov. R is drawn as two segments of\
+        I/4 each with its source at I R. MN1 and MN2 sit under their cascodes at a V_DS of about 0.12 V,\
+        near the edge of saturation, where a unit needs a few mV more V_GS than as a diode to carry its\
+        current. We take that from the bench's copies at low V_DS. The feeders MP5 and MN5 are saturated,\
+        so they turn the extra V_GS of MP3 and MN1 into extra current, which moves VCN and VCP and so the\
+        V_DS of the mirror devices again, and a few passes of iteration settle it. Solved so on the\
+        device table, R for 10 uA at tt is [format %.0f $needed] Ohm. The notes' square law with the\
+        model's V_T gives R = V_ov/(2 I) = [format %.0f [expr {$vov / 20e-6}]] Ohm, and 1/g_m of MN1 at\
+        10 uA is [format %.0f [expr {1.0 / [dict get $tt gm]}]] Ohm. The square law fails because the\
+        units sit in moderate inversion, where g_m is well below 2 I/V_ov. R is drawn as two segments of\
         l [lindex [dict get $sizes r] 0], [format %.1f [dict get $table corner tt r_ohm]] Ohm at tt." ""
     lappend out "The current that the generator delivers at each corner follows from the same balance with\
         R at that corner:" ""
@@ -438,6 +447,18 @@ proc swing::report::analysis {table corners sizes core mismatch command} {
             [format %.3f [expr {$hand / $simulated}]]]
     }
     lappend out [table {Kind Figure Hand Simulated Unit Ratio} $rows] ""
+    set tt [swing::analysis::budget $table tt $sizes]
+    set hand_p [dict get $tt rout source_cascode_gds]
+    set simulated_p [figure $core mpoc_gds]
+    set hand_n [dict get $tt rout sink_cascode_gds]
+    set simulated_n [figure $core mnoc_gds]
+    lappend out "The currents, node voltages, V_DS margins, headroom and knees agree within a few mV.\
+        The hand R_out takes r_o of each output cascode at its diode point of the bench (V_DS = V_GS),\
+        while in the circuit it sits at 0.9 V from the mirror device. The core run gives MPOC a g_ds of\
+        [format %.3g $simulated_p] S there against [format %.3g $hand_p] S at its diode point, and MNOC\
+        [format %.3g $simulated_n] S against [format %.3g $hand_n] S, which accounts for most of the\
+        difference in R_out. The Pelgrom sigma leaves out the cascodes and the bias diode, and a\
+        50-sample sigma carries about 10 % standard error, so the sigmas agree within that spread." ""
 
     return [join $out \n]
 }

@@ -8,11 +8,12 @@ Current Mirrors" lecture notes (textbook section 4.2.5.2). A design review of th
 plan found R1 to R9 below, and every finding must end up covered by a test or a
 run in the project.
 
-So far only the primitive core is built: the swing package with its finger rows,
-``swing::pair`` and ``swing::cascode_stack``, the grid in cells/primitives.txt,
-and signoff/primitives.toml with benches/pairs.sp and benches/stacks.sp. Most
-findings therefore name the part that will carry their test, and they stay open
-until that part lands.
+So far the primitive library and the hand analysis are built: the swing package
+with its rows, pairs, stacks, mirror arrays, rings and passives, the grid in
+cells/primitives.txt with signoff/primitives.toml, and the hand analysis of the
+generator (doc/analysis.rst, written by ``make analysis`` from the device
+characterization bench). Most findings therefore name the part that will carry
+their test, and they stay open until that part lands.
 
 Findings of the first review
 ----------------------------
@@ -37,8 +38,11 @@ Findings of the first review
        takes the multiple as a parameter, and the grid builds the unit and
        quarter stacks at 2.
      - rout bench at all ten corners, and the hand analysis printing V_DS
-       against V_dsat for every mirror device
-     - open
+       against V_dsat for every mirror device. The hand analysis does so at
+       every locked corner (least margin 11.9 mV, MN1 at ff_hot_low) and puts
+       the sink R_out at 24 to 30 MOhm by hand; the rout bench comes with the
+       generator schematic.
+     - covered in part, rout bench open
    * - R2
      - At sf_cold_low the supply transconductance at 1 MHz is 2.16 uS (sink) and
        2.10 uS (source) with 1 pF decaps, and 3.37 uS once R1 is fixed, against
@@ -96,8 +100,12 @@ Findings of the first review
      - minor
      - R about 6.2 kOhm as a series res_xhigh_po array (w 1.41), and every
        headroom budget taken at 16 uA.
-     - the hand analysis, and the compliance and line benches at the hot corners
-     - open
+     - the hand analysis, and the compliance and line benches at the hot corners.
+       The hand analysis gives R for 10 uA at tt as 6003 Ohm, draws it as two
+       segments of l 2.0 (6005.5 Ohm at tt), and takes every headroom at 1.62 V
+       with each corner's own current, 6.9 uA (ss_cold_low) to 16.2 uA
+       (ff_hot_high); the benches come with the generator schematic.
+     - covered in part, benches open
    * - R8
      - A unit written as w=4 m=8 gives a Monte Carlo sigma of 2.55 %, because the
        kit draws one mismatch sample per instance. Written as w=32 nf=8 the whole

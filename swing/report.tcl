@@ -454,7 +454,7 @@ proc swing::report::analysis {table corners sizes core mismatch command} {
     set simulated_n [figure $core mnoc_gds]
     lappend out "The currents, node voltages, V_DS margins, headroom and knees agree within a few mV.\
         The hand R_out takes r_o of each output cascode at its diode point of the bench (V_DS = V_GS),\
-        while in the circuit it sits at 0.9 V from the mirror device. The core run gives MPOC a g_ds of\
+        while in the circuit its drain sits at the 0.9 V output. The core run gives MPOC a g_ds of\
         [format %.3g $simulated_p] S there against [format %.3g $hand_p] S at its diode point, and MNOC\
         [format %.3g $simulated_n] S against [format %.3g $hand_n] S, which accounts for most of the\
         difference in R_out. The Pelgrom sigma leaves out the cascodes and the bias diode, and a\

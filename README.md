@@ -16,6 +16,7 @@ make                  # draws every cell of cells/primitives.txt into build/ (la
 make test             # runs the tests and signoff on every configuration in signoff/
 make check-structure  # guard rings, dummy rows and end dummies of every built cell
 make check-original   # the guard rings against every cell of the kit's libraries
+make analysis         # the hand analysis of the generator, written to doc/analysis.rst
 ```
 
 `make test` ends with the line `N passed, M failed`. A failed test that stands in
@@ -127,14 +128,31 @@ compares the diffusion, tap, poly and metal 1 of the guard rings with every cell
 kit's libraries, in each of the eight turns and flips. The item stays open in
 signoff/pending with a reason that starts with `tool:`.
 
+## Hand analysis of the generator
+
+`make analysis` sizes and budgets the bias generator from our own devices. The
+device characterization bench (benches/devices.sp, a bench of signoff/biasgen.toml)
+runs every geometry of blocks/biasgen/devices.spice at each locked corner through
+`signoff sim`, so the models and corners are the kit's, and
+`blocks/biasgen/analysis.tcl table` collects what it prints into a device table. The
+procs of swing/analysis.tcl recompute the figures of the two lecture notes, and solve
+the beta multiplier, the cascode biases, every V_DS against V_dsat, the branch
+headroom at 1.62 V, the compliance knees, R_out and the Pelgrom sigma of both mirrors
+at every corner. The core benches (benches/core.sp and benches/core_mismatch.sp, run
+by benches/run_core.sh) simulate the same circuit at tt for one comparison of each
+kind of figure, and doc/analysis.rst is written from all three runs. The copies that
+the tests use are committed in tests/cases/analysis, each naming its run and commit
+on its first lines.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, resistor arrays and decaps, structure check |
+| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, resistor arrays and decaps, structure check, limits reader, hand analysis and its report |
 | cells/ | the primitive grid, one line a cell, the build script, the structure check's runner and the original check of the rings |
-| benches/ | ngspice decks |
+| blocks/biasgen/ | the generator's device geometries and the runner of its hand analysis |
+| benches/ | ngspice decks, and the script that runs the core benches |
 | lef/ | committed LEF, renewed with `make lef` |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | design review, primitive report, LEF memory report, matching report |
+| doc/ | design review, primitive report, LEF memory report, matching report, hand analysis |
 | tests/ | tcltest files, tests/cases (our inputs), tests/faults (planted bugs) |

@@ -53,7 +53,7 @@ clean:
 
 # Hand analysis: the devices bench at every locked corner and the core benches at tt,
 # then doc/analysis.rst from them
-analysis: all
+analysis:
 	rm -rf build/analysis
 	mkdir -p build/analysis
 	signoff sim signoff/biasgen.toml devices > build/analysis/devices.log 2>&1 || { tail -5 build/analysis/devices.log; exit 1; }

@@ -190,10 +190,9 @@ proc swing::analysis::collect {logdir corners out header kit_models} {
         if {![file readable $path]} {
             error "collect: no run log of corner $corner ($path)"
         }
-        set in [open $path]
         set printed [dict create]
         set number 0
-        foreach line [split [read $in] \n] {
+        foreach line [split [swing::read_text $path collect] \n] {
             incr number
             if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
                 if {[dict exists $printed $name]} {
@@ -202,7 +201,6 @@ proc swing::analysis::collect {logdir corners out header kit_models} {
                 dict set printed $name [number $value "$path:$number"]
             }
         }
-        close $in
 
         set vdd [dict get $corners $corner vdd]
         set temp [dict get $corners $corner temp]
@@ -250,12 +248,7 @@ proc swing::analysis::take {dictname name path} {
 
 # sw_mm_vth0 of a device in the kit's models_global.spice, in V um
 proc swing::analysis::mismatch_constant {path device} {
-    if {![file readable $path]} {
-        error "collect: cannot read the kit's models $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [swing::read_text $path collect]
     if {![regexp "\\+\\s*sw_mm_vth0_${device}\\s*=\\s*(\\S+)" $text -> value]} {
         error "collect: $path gives no sw_mm_vth0 of $device"
     }
@@ -273,22 +266,10 @@ proc swing::analysis::read_table {path} {
     variable drains
     variable figures
 
-    if {![file readable $path]} {
-        error "device table: cannot read $path"
-    }
-    set in [open $path]
-    set lines [split [read $in] \n]
-    close $in
-
     set table [dict create avt {} corner {} point {} drain {}]
-    set number 0
-    foreach line $lines {
-        incr number
+    foreach item [swing::content_lines [swing::read_text $path "device table"]] {
+        lassign $item number line
         set where "$path:$number"
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
         set fields [regexp -all -inline {\S+} $line]
         set kind [lindex $fields 0]
         switch -- $kind {
@@ -515,12 +496,7 @@ proc swing::analysis::unit_gds {table corner type current vds} {
 # Sizes of the generator's geometries from the device cells: w, l and nf by geometry
 # (n_unit ...), and the resistor's segments
 proc swing::analysis::sizes {path} {
-    if {![file readable $path]} {
-        error "sizes: cannot read $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [swing::read_text $path sizes]
 
     set result [dict create]
     foreach type {n p} {

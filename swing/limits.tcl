@@ -2,6 +2,31 @@
 # the array tables [[corner]] and [[spec]], each a list of `key = value` lines with a
 # string, number or boolean value. Anything else is an error that names file and line.
 
+# Text of a file, or an error that says whose file cannot be read
+proc swing::read_text {path what} {
+    if {![file readable $path]} {
+        error "$what: cannot read $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Lines of a text that are neither blank nor comments, each as {number line}
+proc swing::content_lines {text} {
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend result [list $number $line]
+        }
+    }
+    return $result
+}
+
 namespace eval swing::limits {
     variable tables {corner spec}
     variable corner_keys {name process vdd temp res cap}
@@ -30,25 +55,13 @@ proc swing::limits::read {path} {
     variable corner_keys
     variable corner_needs
 
-    if {![file readable $path]} {
-        error "limits: cannot read $path"
-    }
-    set in [open $path]
-    set lines [split [::read $in] \n]
-    close $in
-
     set top [dict create]
     set found [dict create corner {} spec {}]
     set table ""
     set current {}
-    set number 0
-    foreach line $lines {
-        incr number
+    foreach item [swing::content_lines [swing::read_text $path limits]] {
+        lassign $item number text
         set where "$path:$number"
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
         if {[regexp {^\[\[(\w+)\]\]$} $text -> name]} {
             if {$name ni $tables} {
                 error "$where: unknown table \[\[$name\]\]"

@@ -53,12 +53,7 @@ proc swing::report::v {volts} {
 # Results of a comparison run: its first comment line names the run, then `name =
 # number` lines; a name may repeat (one line a sample)
 proc swing::report::read_results {path} {
-    if {![file readable $path]} {
-        error "results: cannot read $path"
-    }
-    set in [open $path]
-    set lines [split [read $in] \n]
-    close $in
+    set lines [split [swing::read_text $path results] \n]
 
     set run ""
     set figures [dict create]

@@ -356,7 +356,7 @@ test collect-7 {kit models without the mismatch constant are an error} -body {
 
 test collect-8 {missing kit models are an error} -body {
     swing::analysis::mismatch_constant [file join $scratch none.spice] sky130_fd_pr__nfet_01v8
-} -returnCodes error -match glob -result {collect: cannot read the kit's models *}
+} -returnCodes error -match glob -result {collect: cannot read *none.spice}
 
 # Sizes
 

@@ -87,7 +87,7 @@ proc swing::analysis::token {current} {
     string map {. p} $current
 }
 
-# Linear interpolation in x, or in ln x with -log; no extrapolation
+# Linear interpolation in x, or in ln x when scale is log; no extrapolation
 proc swing::analysis::interpolate {xs ys x what {scale linear}} {
     set first [lindex $xs 0]
     set last [lindex $xs end]
@@ -483,8 +483,8 @@ proc swing::analysis::at_drain {table corner type grid vds figure what} {
     interpolate $xs $ys $vds "$what, V_DS at $grid uA"
 }
 
-# Output conductance of a unit at a current and a low drain voltage; ln g runs linearly
-# in V_DS and in ln I
+# Output conductance of a unit at a current and a low drain voltage, linear in V_DS
+# between the copies and ln g against ln I between currents
 proc swing::analysis::unit_gds {table corner type current vds} {
     set what "$type unit at $corner"
     lassign [bracket [expr {$current * 1e6}] $what] low high t
@@ -658,30 +658,29 @@ proc swing::analysis::budget {table corner sizes {vdd {}} {current {}}} {
     set n2_cascode [op $table $corner n cascode $quarter_current [expr {$rs + $x2}]]
     set p_cascode [op $table $corner p cascode $current $xp]
 
-    # Device, V_DS (a magnitude), its operating point and the V_GS it needs over that
-    # point's
+    # Device, V_DS (a magnitude) and its operating point
     set rows [list \
-        MN1 $x1 $n_lifted 0 \
-        MN2 $x2 $shared_lifted 0 \
-        MNO $x1 $n_lifted 0 \
-        MN5 $vcp $n_feed 0 \
-        MNB $vcn $n_quarter 0 \
-        MN1C [expr {$vbn - $x1}] $n_cascode 0 \
-        MN2C [expr {$vbp - $rs - $x2}] $n2_cascode 0 \
-        MNOC [expr {$output_v - $x1}] $n_cascode 0 \
-        MP3 $xp $p_lifted 0 \
-        MP4 $xp $p_lifted 0 \
-        MPO $xp $p_lifted 0 \
-        MP5 [expr {$vdd - $vcn}] $p_feed 0 \
-        MPB [expr {$vdd - $vcp}] $p_quarter 0 \
-        MP3C [expr {$vdd - $xp - $vbp}] $p_cascode 0 \
-        MP4C [expr {$vdd - $xp - $vbn}] $p_cascode 0 \
-        MPOC [expr {$vdd - $xp - $output_v}] $p_cascode 0]
+        MN1 $x1 $n_lifted \
+        MN2 $x2 $shared_lifted \
+        MNO $x1 $n_lifted \
+        MN5 $vcp $n_feed \
+        MNB $vcn $n_quarter \
+        MN1C [expr {$vbn - $x1}] $n_cascode \
+        MN2C [expr {$vbp - $rs - $x2}] $n2_cascode \
+        MNOC [expr {$output_v - $x1}] $n_cascode \
+        MP3 $xp $p_lifted \
+        MP4 $xp $p_lifted \
+        MPO $xp $p_lifted \
+        MP5 [expr {$vdd - $vcn}] $p_feed \
+        MPB [expr {$vdd - $vcp}] $p_quarter \
+        MP3C [expr {$vdd - $xp - $vbp}] $p_cascode \
+        MP4C [expr {$vdd - $xp - $vbn}] $p_cascode \
+        MPOC [expr {$vdd - $xp - $output_v}] $p_cascode]
     set devices [dict create]
-    foreach {name vds point extra} $rows {
+    foreach {name vds point} $rows {
         set vdsat [dict get $point vdsat]
         dict set devices $name [dict create vds $vds vdsat $vdsat margin [expr {$vds - $vdsat}] \
-            vov [expr {[dict get $point vgs] + $extra - [dict get $point vth]}]]
+            vov [expr {[dict get $point vgs] - [dict get $point vth]}]]
     }
 
     # Compliance knees, the source's as a distance from VDD

@@ -714,7 +714,7 @@ proc swing::analysis::budget {table corner sizes {vdd {}} {current {}}} {
         notes [expr {$vdd - 2.0 * $vov_n - 2.0 * $vov_p}] \
         stacked [expr {$vdd - ($vt_n + $vt_p) - 2.0 * $vov_n - 2.0 * $vov_p}] \
         follower_headroom [expr {$vdd - [follower_headroom $vt_n $vov_n]}]]
-    set lambda [lambda_of [dict get $table point [point_key $corner n unit 10 0]] 10e-6]
+    set lambda [lambda_of $n_unit $current]
     set copy [dict create lambda $lambda \
         exact [copy_exact $lambda $vt_n $vov_n] \
         notes [copy_notes $lambda $vt_n $vov_n] \

@@ -405,7 +405,7 @@ proc swing::report::analysis {table corners sizes core mismatch command} {
     }
     lappend out [table {Corner "VDD (V)" "High swing (V)" "V_DD - 4V_ov (V)" "Stacked (V)" "Follower headroom (V)"} $rows] ""
     lappend out "The source-follower bias copies with the error of the table below, on our nfet unit at\
-        10 uA (lambda from the diode point, V_T and V_OV as above)." ""
+        the delivered current (lambda from its diode point, V_T and V_OV of MN1 as above)." ""
     set rows {}
     foreach corner $names {
         set c [dict get $budgets $corner copy]

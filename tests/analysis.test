@@ -522,5 +522,26 @@ test report-2 {doc/analysis.rst is what the committed table and runs give} {
     expr {"$text\n" eq [read_text [file join $root doc analysis.rst]]}
 } 1
 
+# The runner of the core benches
+
+test runner-1 {the core runner fails when a figure of the core bench is printed garbled} -body {
+    set tree [file join $scratch tree]
+    file mkdir $tree
+    foreach path [split [exec git -C $root ls-files] \n] {
+        file mkdir [file join $tree [file dirname $path]]
+        file copy [file join $root $path] [file join $tree $path]
+    }
+    set deck [file join $tree benches core.sp]
+    write_text $deck [string map {{echo "rs = $&rs"} {echo "rs = $&rs V"}} [read_text $deck]]
+    exec git -C $tree init -q
+    exec git -C $tree add -A
+    exec git -C $tree -c user.name=test -c user.email=test@localhost commit -qm tree
+    set here [pwd]
+    cd $tree
+    set status [catch {exec bash benches/run_core.sh out 2>@1} output]
+    cd $here
+    list $status [regexp {run_core: rs missing from} $output] [file exists [file join $tree out core_tt.txt]]
+} -result {1 1 0}
+
 file delete -force $scratch
 cleanupTests

@@ -421,9 +421,9 @@ proc swing::analysis::bracket {current what} {
 # Figures of one grid point at a source bias: V_GS and V_T through the body-effect fit,
 # the others linear between the bias points (and on past 0.4 V along the last segment)
 proc swing::analysis::at_bias {table corner type geometry grid vsb what} {
-    set p0 [dict get $table point [list $corner $type $geometry $grid 0]]
-    set p100 [dict get $table point [list $corner $type $geometry $grid 100]]
-    set p400 [dict get $table point [list $corner $type $geometry $grid 400]]
+    set p0 [dict get $table point [point_key $corner $type $geometry $grid 0]]
+    set p100 [dict get $table point [point_key $corner $type $geometry $grid 100]]
+    set p400 [dict get $table point [point_key $corner $type $geometry $grid 400]]
     set result [dict create]
     foreach figure {vgs vth} {
         set base [dict get $p0 $figure]
@@ -477,7 +477,7 @@ proc swing::analysis::at_drain {table corner type grid vds figure what} {
         lappend xs [expr {$drain / 1000.0}]
         lappend ys [dict get $table drain [list $corner $type $grid $drain] $figure]
     }
-    set diode [dict get $table point [list $corner $type unit $grid 0]]
+    set diode [dict get $table point [point_key $corner $type unit $grid 0]]
     lappend xs [dict get $diode vgs]
     lappend ys [dict get $diode $figure]
     interpolate $xs $ys $vds "$what, V_DS at $grid uA"
@@ -534,7 +534,7 @@ proc swing::analysis::lift {table corner type current vds} {
     lassign [bracket [expr {$current * 1e6}] $what] low high t
     set lifts {}
     foreach grid [list $low $high] {
-        set diode [dict get $table point [list $corner $type unit $grid 0]]
+        set diode [dict get $table point [point_key $corner $type unit $grid 0]]
         set amps [expr {$grid * 1e-6}]
         if {$vds >= [dict get $diode vgs]} {
             lappend lifts 0.0

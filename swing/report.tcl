@@ -96,10 +96,13 @@ proc swing::report::figure {results name} {
     lindex $values 0
 }
 
-# Hand and simulated figures side by side: kind, figure, hand, simulated, unit
-proc swing::report::comparison {table sizes core mismatch} {
+# Hand and simulated figures side by side: kind, figure, hand, simulated, unit; the
+# budget at tt is worked out unless given
+proc swing::report::comparison {table sizes core mismatch {budget {}}} {
     set corner tt
-    set budget [swing::analysis::budget $table $corner $sizes]
+    if {$budget eq ""} {
+        set budget [swing::analysis::budget $table $corner $sizes]
+    }
     set headroom [swing::analysis::headroom $table $corner $sizes [dict get $budget current]]
     set devices [dict get $budget devices]
     set rows {}
@@ -436,13 +439,13 @@ proc swing::report::analysis {table corners sizes core mismatch command} {
         ``[dict get $mismatch run]`` (benches/core_mismatch.sp, both mirrors with their cascodes at 10 uA,\
         50 samples)." ""
     set rows {}
-    foreach row [comparison $table $sizes $core $mismatch] {
+    foreach row [comparison $table $sizes $core $mismatch [dict get $budgets tt]] {
         lassign $row kind name hand simulated unit
         lappend rows [list $kind $name [format %.4g $hand] [format %.4g $simulated] $unit \
             [format %.3f [expr {$hand / $simulated}]]]
     }
     lappend out [table {Kind Figure Hand Simulated Unit Ratio} $rows] ""
-    set tt [swing::analysis::budget $table tt $sizes]
+    set tt [dict get $budgets tt]
     set hand_p [dict get $tt rout source_cascode_gds]
     set simulated_p [figure $core mpoc_gds]
     set hand_n [dict get $tt rout sink_cascode_gds]

@@ -5,6 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 configure {*}$argv
 package require swing
+package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases analysis]
@@ -12,19 +13,10 @@ set limits [file join $root signoff biasgen.limits.toml]
 set table_path [file join $cases devices.table]
 set sizes [swing::analysis::sizes [file join $root blocks biasgen devices.spice]]
 set table [swing::analysis::read_table $table_path]
-set scratch [exec mktemp -d]
-
-proc read_text {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
+set scratch [fileutil::maketempdir -prefix swing_analysis]
 
 proc write_text {path text} {
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
+    fileutil::writeFile $path $text
     return $path
 }
 
@@ -32,7 +24,7 @@ proc near {value want tolerance} {
     expr {abs($value - $want) <= $tolerance}
 }
 
-set table_text [read_text $table_path]
+set table_text [fileutil::cat $table_path]
 
 # A copy of the device table with one line changed, dropped or repeated
 proc table_variant {name from to} {
@@ -365,7 +357,7 @@ test sizes-1 {the device cells give the generator's geometries and R} {
 } {{w 40 l 5 nf 8} {w 20 l 5 nf 4} {2.0 2.0}}
 
 test sizes-2 {a device cell without its length is an error} -body {
-    set text [read_text [file join $root blocks biasgen devices.spice]]
+    set text [fileutil::cat [file join $root blocks biasgen devices.spice]]
     swing::analysis::sizes [write_text [file join $scratch devices.spice] [string map {"w=20 l=5 nf=4" "w=20 nf=4"} $text]]
 } -returnCodes error -match glob -result {sizes: dev_p_quarter in * gives no l}
 
@@ -519,7 +511,7 @@ test report-1 {a report row with a cell too few is an error} -body {
 
 test report-2 {doc/analysis.rst is what the committed table and runs give} {
     set text [swing::report::analysis $table [swing::limits::corners $limits] $sizes $core $mismatch "make analysis"]
-    expr {"$text\n" eq [read_text [file join $root doc analysis.rst]]}
+    expr {"$text\n" eq [fileutil::cat [file join $root doc analysis.rst]]}
 } 1
 
 # The runner of the core benches
@@ -532,7 +524,7 @@ test runner-1 {the core runner fails when a figure of the core bench is printed 
         file copy [file join $root $path] [file join $tree $path]
     }
     set deck [file join $tree benches core.sp]
-    write_text $deck [string map {{echo "rs = $&rs"} {echo "rs = $&rs V"}} [read_text $deck]]
+    write_text $deck [string map {{echo "rs = $&rs"} {echo "rs = $&rs V"}} [fileutil::cat $deck]]
     exec git -C $tree init -q
     exec git -C $tree add -A
     exec git -C $tree -c user.name=test -c user.email=test@localhost commit -qm tree

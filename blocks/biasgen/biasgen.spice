@@ -68,6 +68,6 @@ XMS3 VBP ST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58
 XMS4 VCP ST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MOS decaps of the mirror gates, each to the rail its node follows
-XDBN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=10 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.48
-XDBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=10 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.48
+XDBN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=10 nf=10 ad=72.5 as=87 pd=502.9 ps=603.48
+XDBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=10 nf=10 ad=72.5 as=87 pd=502.9 ps=603.48
 .ends biasgen

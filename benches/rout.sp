@@ -1,7 +1,8 @@
 High-swing bias generator: output resistance of both outputs at 0.9 V
 
 * supplies
-Vdd vdd 0 {vdd}
+* The ramp powers the generator up to its started state.
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 
 * device under test, outputs held at 0.9 V
 Xdut vdd 0 isnk isrc biasgen
@@ -9,13 +10,34 @@ Vsnk isnk 0 dc 0.9 ac 0
 Vsrc isrc 0 dc 0.9 ac 0
 
 * started state
-* The multiplier also has a solution with no current, so the labelled inner nets
-* start near their running values.
-.nodeset v(xdut.rs)=0.06 v(xdut.vbn)=0.63 v(xdut.vcn)=0.74 v(xdut.st)=0
-.nodeset v(xdut.vbp)={vdd-1.14} v(xdut.vcp)={vdd-1.29}
+* The multiplier also has a state with no current, and the xhigh_po model gives a
+* false solution at large voltages, which Newton steps from rough nodesets reach at
+* some corners. Every operating point therefore starts from nodesets taken at the
+* end of a power-up transient.
+.param ns_rs=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
+.nodeset v(xdut.rs)={ns_rs} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
+.nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
+.options method=gear
 
 .control
 set num_threads=1
+
+* power-up, then the operating point from its last point
+tran 10n 20u 0 20n
+let last = length(time) - 1
+let rs = v(xdut.rs)[last]
+let vbn = v(xdut.vbn)[last]
+let vcn = v(xdut.vcn)[last]
+let vbp = v(xdut.vbp)[last]
+let vcp = v(xdut.vcp)[last]
+let st = v(xdut.st)[last]
+alterparam ns_rs = $&rs
+alterparam ns_vbn = $&vbn
+alterparam ns_vcn = $&vcn
+alterparam ns_vbp = $&vbp
+alterparam ns_vcp = $&vcp
+alterparam ns_st = $&st
+reset
 op
 
 * operating point guard
@@ -34,7 +56,7 @@ if vecmax(v(xdut.vbn) - v(vdd)) > 0 or vecmax(v(xdut.vcn) - v(vdd)) > 0 or vecma
   quit 1
 end
 if vecmin(abs(i(vsnk))) < 0.1u or vecmin(abs(i(vsrc))) < 0.1u
-  echo "guard: an output under 1 % of nominal, the generator is off"
+  echo "guard: an output under 1 % of nominal, a dead solution"
   quit 1
 end
 

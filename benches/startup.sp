@@ -1,8 +1,9 @@
 High-swing bias generator: start-up after a 1 us supply ramp, and the injector current once settled
 
 * supplies
-* 1 us ramp from 0 V
-Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+* 1 us ramp from 0 V, and 1 ms for the slow start
+.param ramp=1u
+Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * device under test, outputs held at 0.9 V
 Xdut vdd 0 isnk isrc biasgen
@@ -117,5 +118,24 @@ if sink_jump > 0.01 or source_jump > 0.01
   echo "startup: a jump over 1 % in the last microsecond, the integration rings"
   quit 1
 end
+
+* slow start
+* During a 1 us ramp the junctions on the gate nodes start the multiplier without
+* help, so a 1 ms ramp shows that the injectors start it. Its currents 0.2 ms after
+* the ramp are printed, and no row judges them.
+alterparam ramp = 1m
+alterparam ns_rs = 0
+alterparam ns_vbn = 0
+alterparam ns_vcn = 0
+alterparam ns_vbp = 0
+alterparam ns_vcp = 0
+alterparam ns_st = 0
+reset
+tran 1u 1.2m 0 2u
+let last = length(time) - 1
+let slow_isnk_ua = abs(i(vsnk)[last]) * 1e6
+let slow_isrc_ua = abs(i(vsrc)[last]) * 1e6
+echo "slow_isnk_ua = $&slow_isnk_ua"
+echo "slow_isrc_ua = $&slow_isrc_ua"
 .endc
 .end

@@ -126,6 +126,18 @@ test settle-1 {a sink that drifts away reads the whole window and says so} -body
         [expr {[figure $result source_t90_us] < 10}]
 } -result {0 29 1 1}
 
+test slow-1 {without injectors a 1 ms ramp leaves the generator off while a 1 us ramp starts it} -body {
+    set result [bench_run slow startup faults/no_injectors.patch]
+    list [dict get $result voided] [expr {[figure $result slow_isnk_ua] < 0.1}] \
+        [expr {[figure $result slow_isrc_ua] < 0.1}] [expr {abs([figure $result isnk_ua] - 10) < 0.5}]
+} -result {0 1 1 1}
+
+test slow-2 {with the injectors the slow start reaches the operating point} -body {
+    set result [bench_run slow_clean startup ""]
+    list [dict get $result voided] [expr {abs([figure $result slow_isnk_ua] - [figure $result isnk_ua]) < 0.01}] \
+        [expr {abs([figure $result slow_isrc_ua] - [figure $result isrc_ua]) < 0.01}]
+} -result {0 1 1}
+
 # Currents far off nominal
 
 test five-1 {five times the nominal current still gives the line figure} -body {

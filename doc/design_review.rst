@@ -8,12 +8,14 @@ Current Mirrors" lecture notes (textbook section 4.2.5.2). A design review of th
 plan found R1 to R9 below, and every finding must end up covered by a test or a
 run in the project.
 
-So far the primitive library and the hand analysis are built: the swing package
-with its rows, pairs, stacks, mirror arrays, rings and passives, the grid in
-cells/primitives.txt with signoff/primitives.toml, and the hand analysis of the
-generator (doc/analysis.rst, written by ``make analysis`` from the device
-characterization bench). Most findings therefore name the part that will carry
-their test, and they stay open until that part lands.
+Built so far are the primitive library (the swing package, the grid in
+cells/primitives.txt and signoff/primitives.toml), the hand analysis of the
+generator (doc/analysis.rst, written by ``make analysis``), and the generator's
+schematic with every bench of the specification (blocks/biasgen/biasgen.spice,
+benches/, signoff/biasgen.toml, described in doc/generator.rst). The layout is not
+drawn yet, so every finding whose test needs extraction, LVS or the structure check
+on the generator stays open in part until it lands. The figures below come from
+``signoff run signoff/biasgen.toml`` on the schematic, as doc/generator.rst names.
 
 Findings of the first review
 ----------------------------
@@ -34,26 +36,25 @@ Findings of the first review
        so MNO runs at V_DS = 92 mV against V_dsat = 110 mV, in triode.
      - serious
      - Every cascode at twice the W/L of its mirror device, quarter diodes
-       unchanged (31.6 MOhm at tt in the review's rerun). ``swing::cascode_stack``
-       takes the multiple as a parameter, and the grid builds the unit and
-       quarter stacks at 2.
-     - rout bench at all ten corners, and the hand analysis printing V_DS
-       against V_dsat for every mirror device. The hand analysis does so at
-       every locked corner (least margin 11.9 mV, MN1 at ff_hot_low) and puts
-       the sink R_out at 24 to 30 MOhm by hand; the rout bench comes with the
-       generator schematic.
-     - covered in part, rout bench open
+       unchanged. The schematic's cascodes are nfet W 80 L 5 nf 16 and pfet
+       W 160 L 5 nf 32 over units of W 40 and W 80.
+     - The rout bench at all ten corners: sink R_out 25.9 MOhm at worst
+       (ff_cold_high), 29 % over the row. The hand analysis prints V_DS against
+       V_dsat for every mirror device at every corner (least margin 11.9 mV, MN1
+       at ff_hot_low).
+     - covered on the schematic; extracted run waits for the layout
    * - R2
      - At sf_cold_low the supply transconductance at 1 MHz is 2.16 uS (sink) and
        2.10 uS (source) with 1 pF decaps, and 3.37 uS once R1 is fixed, against
        2 uS. Drains of the opposite polarity on the gate nodes inject current
        that the mirrors copy at unity.
      - serious
-     - About 10 pF of decap on each of VBN, VCN, VBP and VCP (1.54 uS sink and
-       1.63 uS source in the rerun), MiM over the arrays topped up with nfet
-       gate, and those drains kept small with short routes.
-     - psr bench at all ten corners on the RC extraction
-     - open
+     - MOS decaps on the mirror gates, sized from the psr bench at sf_cold_low:
+       5,000 um2 of gate on each of VBN and VBP (doc/generator.rst gives the
+       sweep). The opposite-polarity drains stay at their matched sizes.
+     - The psr bench at all ten corners: 1.32 uS (source) and 0.90 uS (sink) at
+       sf_cold_low, the worst corner, which leaves 0.68 uS for the routes.
+     - covered on the schematic; the RC extraction waits for the layout
    * - R3
      - With the quarter diode drawn at unit size, the sink compliance error is
        only 1.1 to 1.3 % at most corners and the source error at most 0.72 %,
@@ -64,48 +65,55 @@ Findings of the first review
        final sizes as a miss with this reason, and add entries on
        spec:sink_line and spec:sink_rout. The design is not weakened to make a
        catch.
-     - the fault entries of signoff/biasgen.toml
-     - open
+     - The four quarter_diode entries of signoff/biasgen.toml. On the final sizes
+       the fault moves the current to 7.8 to 20.2 uA instead of collapsing it,
+       spec:sink_rout catches it (2.37 to 4.49 MOhm), and the two compliance
+       entries (1.67 % and 0.16 % at worst) and the sink_line entry (2.94 % at
+       sf_cold_low) stay uncaught.
+     - three entries listed as misses in signoff/pending
    * - R4
      - A DC sweep with the xhigh_po model can converge to a false solution. The
        line sweep at tt with 5 mV steps read 91.9 % at VDD = 1.73 V with RS at
        4.65e9 V, and the ss_cold_low compliance sweep read 91.4 %.
      - serious
-     - Every DC bench checks its operating point and fails the run when it does
-       not hold. Sweeps start from the started state.
-     - line and compliance benches, with a case at the step that triggers the
-       false solution
-     - open
+     - Every bench checks its operating point and its sweeps, and voids the run
+       only on a false or dead solution. Operating points start from nodesets
+       taken at the end of a power-up transient, and the line sweep is a slow
+       transient ramp of VDD.
+     - tests/benches.test: each guard fires on a planted case (guard-1 to 3,
+       guard-open on every bench, guard-sweep-1, guard-ramp-1), and guard-false-1
+       shows the fixed nodesets of the review reaching the false solution at
+       ff_hot_high, where the guard stops the run.
+     - covered
    * - R5
      - Trapezoidal integration rings on the output current at ff_cold_high (jumps
        over 1 %, final value off by 8 to 18 %), so t90 reads 9.6 us or never
        settles while every bias node is steady.
      - serious
      - Gear integration, the final current taken from the DC solution, and a
-       failed run when the last microsecond holds a point-to-point jump over
-       1 %.
-     - startup bench at all ten corners, with a case that fires the jump check
-     - open
+       voided run when the last microsecond holds a step-to-step jump over 1 %.
+     - The startup bench at all ten corners (t90 at most 3.71 us, ss_cold_low);
+       jump-1 in tests/benches.test fires the jump check, and settle-1 shows an
+       output that never settles reading the whole window.
+     - covered
    * - R6
      - MS1 at W 0.42 L 20 stops ngspice at every ss corner ("Pclm is not
        positive"), which voids every row there.
      - serious
-     - MS1 at W 0.5 L 20. Start-up then settles 0.7 us after the ramp at
-       ss_cold_low with 11 pA of injector leakage.
-     - every generator bench at ss_hot_low, ss_cold_low and ss_res_low
-     - open
+     - MS1 at W 0.5 L 20.
+     - Every bench runs at ss_hot_low, ss_cold_low and ss_res_low in each
+       ``signoff run`` without an error.
+     - covered
    * - R7
      - R for 10 uA at tt is about 6.2 kOhm, not 8 to 15 kOhm. The output current
        follows mobility (7.3, 10.3 and 15.9 uA at -40, 27 and 125 C).
      - minor
-     - R about 6.2 kOhm as a series res_xhigh_po array (w 1.41), and every
-       headroom budget taken at 16 uA.
-     - the hand analysis, and the compliance and line benches at the hot corners.
-       The hand analysis gives R for 10 uA at tt as 6003 Ohm, draws it as two
-       segments of l 2.0 (6005.5 Ohm at tt), and takes every headroom at 1.62 V
-       with each corner's own current, 6.9 uA (ss_cold_low) to 16.2 uA
-       (ff_hot_high); the benches come with the generator schematic.
-     - covered in part, benches open
+     - R as two xhigh_po segments of w 1.41 l 2.0 (6005.5 Ohm at tt), and every
+       headroom budget taken at the corner's own current.
+     - The hand analysis, and the compliance and line benches, which print the
+       delivered current at every corner (6.89 uA at ss_cold_low to 16.33 uA at
+       ff_hot_high, compliance 0.17 % and line 0.04 % there).
+     - covered
    * - R8
      - A unit written as w=4 m=8 gives a Monte Carlo sigma of 2.55 %, because the
        kit draws one mismatch sample per instance. Written as w=32 nf=8 the whole
@@ -113,24 +121,142 @@ Findings of the first review
        w=128 device was reported to find no model.
      - minor
      - A unit is one instance with nf, MN2 and MN2C are four unit instances
-       each, and no device of a mismatch-critical array carries m=.
-     - The SPICE writer emits one instance a device with nf and never m=, and
-       tests/spice.test compares its output with hand-written netlists in
-       tests/cases/. The pfet cascode of stack_p_unit (w=128 l=4 nf=32)
-       simulates in ngspice with the kit's models, because binning goes by the
-       finger width. This was checked while planning the stack. The mismatch
-       bench (schematic against extracted) is still to come.
-     - covered in part, mismatch bench open
+       each, and no instance carries m=.
+     - tests/schematic.test holds the schematic to one instance a device with
+       the characterized sizes and no m=. The mismatch bench on the schematic
+       gives 0.489 % (sink) and 0.491 % (source) over 50 samples at tt. The
+       comparison with the extracted netlist waits for the layout.
+     - covered on the schematic
    * - R9
      - The digital-noise bench (sixteen inv_2 beside a generator of about 500
        fingers) costs 25 to 181 s per microsecond of toggling at each corner,
        which a 2-core CI cannot afford at ten corners.
      - minor
-     - Start from the operating point with a 100 ps step limit and one thread.
-       The window is now at least 3 us (case 2 below).
-     - CI time under a 2-core affinity, measured for the primitive core's
-       closing note and again once the digital-noise bench exists
-     - open for the digital-noise bench
+     - Start from the operating point with one thread, and run the clock for
+       at least 3 us (case 2 below).
+     - NOISE_COVERED
+     - NOISE_STATUS
+
+Findings of the review of the layout plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 32 8 25 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Status
+   * - L1
+     - The start-up fault drives the sink to 50 to 100 uA while RS stays in
+       range, and the guard of the plan voided any run outside a third to three
+       times nominal, so the fault entry could never be caught.
+     - serious
+     - The guard voids a run only on RS outside 0 to 0.3 V, a bias node outside
+       the rails or an output under 1 % of nominal, and every bench prints the
+       delivered currents as figures of their own.
+     - The startup_conducting entry is caught on spec:sink_line (44.8 to 77.2 %
+       over the corners, the generator at 45 to 115 uA), and five-1 in
+       tests/benches.test runs the line bench at five times the nominal current
+       and reads its figure.
+     - covered
+   * - L2
+     - capm.10 forbids a MiM edge across nwell, diffusion, tap, poly, li or
+       metal 1, so a MiM stacked over the decap rows breaks it, and neither
+       sign-off deck checks it.
+     - serious
+     - The decaps are MOS gate alone, with no MiM in the generator.
+     - The schematic has no MiM. The structure check on the laid-out generator,
+       with a planted MiM over a device row, comes with the layout.
+     - covered on the schematic; structure check waits for the layout
+   * - L3
+     - mirror_n puts MNB (gate and drain VCN) among VBN-gated devices, and a
+       single gate bus would fail LVS and leave MNOC in triode.
+     - wrong
+     - The array gives every device its own gate and drain port.
+     - The schematic gives MNB its own gate VCN; LVS of mirror_n comes with the
+       layout.
+     - waits for the layout
+   * - L4
+     - The kit's device wrappers take junction areas as 0 unless given, and the
+       route budget left out the VBN to VCP and VBP to VCN couplings.
+     - minor
+     - Schematics write ad, as, pd and ps from the finger geometry; the channel
+       orders the gate nets VBN, VCN, VCP, VBP.
+     - schematic-2 in tests/schematic.test holds every MOS instance to the
+       junctions of its fingers; the psr figures above include them. The
+       channel order comes with the layout.
+     - covered on the schematic; routes wait for the layout
+   * - L5
+     - The matched units were sized for 0.7 % at 10 uA rather than at the cold
+       current, the area paragraphs disagreed, and no proc drew the MOS decap or
+       the start-up rows.
+     - minor
+     - nfet units at 1.5 times the starting area, MOS decaps DBN and DBP in the
+       device table, new procs for a plain device row and a MOS decap.
+     - The nfet unit is W 40 L 5 (200 um2, 0.684 % by Pelgrom at ss_cold_low),
+       and the mismatch bench fed the delivered current gives 0.638 % there over
+       50 samples. The two procs come with the layout.
+     - covered in part, procs wait for the layout
+
+Findings while building the schematic
+-------------------------------------
+
+Building the schematic and its benches turned up four more cases. Each is fixed
+or written down, and each has its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 33 25
+
+   * - Case
+     - What was seen
+     - What we did
+     - Covered by
+   * - S1
+     - Nodesets at the tt values of the started state, the review's method, still
+       reach the xhigh_po model's false solution. With nodesets on RS, VBN, VCN,
+       VBP, VCP and ST, an operating point followed by a sink sweep gave an
+       ngspice error or a false solution in 12 of 30 runs (ten corners, without
+       a fault and with each of the two faults), in the sweep's first point as
+       well as in the operating point. Adding the mirror drains to the nodesets
+       moved the failures to other corners (RS at -0.99 V at ff_hot_high). Any
+       ngspice error voids a signoff run, so a run that gmin stepping rescues is
+       lost too.
+     - Every bench first powers the generator up in a 20 us transient from 0 V,
+       then sets the nodesets of RS, VBN, VCN, VBP, VCP and ST to the values at
+       its last point (alterparam and reset) and solves the operating point from
+       there. The same 30 runs were then clean.
+     - guard-false-1 in tests/benches.test, and every ``signoff run``
+   * - S2
+     - A 1 us supply ramp starts the multiplier without the injectors, through
+       the junction currents of the opposite-polarity drains on the gate nodes,
+       so the startup row alone never shows that the start-up circuit works.
+       With a 1 ms ramp and the injectors' gates on VSS the generator stays off
+       at all ten corners (under 1 nA), and with them it starts at all ten.
+     - The startup bench also ramps VDD over 1 ms and prints the currents
+       0.2 ms later (slow_isnk_ua, slow_isrc_ua), which no row judges.
+     - slow-1 and slow-2 in tests/benches.test
+   * - S3
+     - The quarter-diode fault no longer collapses the current on the final
+       sizes. With unit diodes the generator runs at 7.8 to 20.2 uA, a little
+       above nominal, and its line change stays at 1.21 to 2.94 %, under the
+       3 % row, where the review's sizes gave 2 to 4 uA and 46 to 162 %.
+     - The sink_line entry stays in as a listed miss with these figures, next
+       to the compliance entries (R3). spec:sink_rout catches the fault.
+     - signoff/pending
+   * - S4
+     - With 3,000 um2 of MOS gate a node the source psr at sf_cold_low is
+       1.76 uS, 12 % under the row, because our units and cascodes are larger
+       than the plan's and carry more drain junction on the gate nodes. That
+       leaves about 50 fF for the routes.
+     - The decaps grew to 5,000 um2 a node (1.32 uS, 34 % under the row,
+       about 135 fF for the routes at 0.5 uS per 100 fF). The larger decaps
+       slow the loop, and start-up takes up to 3.7 us (ss_cold_low).
+     - the psr and startup benches at all ten corners
 
 Cases of the second review
 --------------------------
@@ -154,7 +280,9 @@ simulation. We ran the shortest check we could for each.
        (pfet) at the cold current, less than the square-law bound of 1.17. The
        unit mirrors stay under 1 % (0.76 % and 0.77 %), but scaled to the whole
        mirror_n the margin may be gone.
-     - not built yet
+     - built: the mismatch bench feeds each mirror the current that biasgen
+       delivers at the corner, and the nfet unit grew to W 40 L 5 (0.638 % at
+       ss_cold_low, 0.489 % at tt)
    * - 2. Digital-noise bench stops after ten periods, before the bias loop
        responds
      - hand calculation of the slow mode (below), no bench
@@ -220,7 +348,14 @@ about 0.89 %. mirror_p scales to 0.62 to 0.73 % either way.
 The mismatch bench must therefore feed the reference and the bias diode with the
 current that biasgen delivers at each corner (7.3 uA at -40 C on tt, and less at
 ss_cold_low), and the matched units must be sized for that current with the
-1 % limit kept. The bench is part of the generator, which is not built yet.
+1 % limit kept. The mismatch bench (benches/mismatch.sp) now does so: it runs a
+biasgen beside mirror_n and mirror_p, copies the sink and source currents of that
+biasgen into each mirror's reference and bias diode, and holds the mirrors' other
+ports at the biasgen's own node voltages. With the nfet unit at W 40 L 5 it gives a
+sigma of 0.638 % (sink) and 0.638 % (source) at ss_cold_low, where the mirrors run
+at 6.9 uA, 0.612 % and 0.610 % at sf_cold_low, and 0.489 % and 0.491 % at tt
+(``signoff sim signoff/biasgen.toml mismatch --corner C``, 50 samples, at commit
+3d4930e).
 
 Digital-noise window
 ~~~~~~~~~~~~~~~~~~~~

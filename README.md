@@ -144,15 +144,33 @@ kind of figure, and doc/analysis.rst is written from all three runs. The copies 
 the tests use are committed in tests/cases/analysis, each naming its run and commit
 on its first lines.
 
+## The bias generator
+
+blocks/biasgen/biasgen.spice is the generator's schematic: biasgen over mirror_n and
+mirror_p, written by hand with the sizes of the hand analysis and the junctions of
+every device. signoff/biasgen.toml holds it to every row of the specification at the
+ten locked corners, through one plain ngspice bench for each group of rows (benches/compliance.sp,
+rout.sp, line.sp, psr.sp, startup.sp, mismatch.sp, noise.sp and ripple.sp). Each bench
+powers the generator up first and takes its operating point from there, checks that
+the operating point is a true one, and prints the delivered currents beside its
+figures. To run one bench while designing:
+
+```
+signoff sim signoff/biasgen.toml psr --corner sf_cold_low
+```
+
+doc/generator.rst describes the schematic, the benches and their figures. The layout
+is not drawn yet, so every row stands in signoff/pending as met on the schematic.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, resistor arrays and decaps, structure check, limits reader, hand analysis and its report |
 | cells/ | the primitive grid, one line a cell, the build script, the structure check's runner and the original check of the rings |
-| blocks/biasgen/ | the generator's device geometries and the runner of its hand analysis |
-| benches/ | ngspice decks, and the script that runs the core benches |
+| blocks/biasgen/ | the generator's schematic, its device geometries and the runner of its hand analysis |
+| benches/ | ngspice decks, the generator's benches among them, and the script that runs the core benches |
 | lef/ | committed LEF, renewed with `make lef` |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | design review, primitive report, LEF memory report, matching report, hand analysis |
-| tests/ | tcltest files, tests/cases (our inputs), tests/faults (planted bugs) |
+| doc/ | design review, primitive report, LEF memory report, matching report, hand analysis, generator |
+| tests/ | tcltest files, tests/cases (our inputs), tests/faults (planted bugs, the bench guards' cases among them) |

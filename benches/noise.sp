@@ -1,8 +1,10 @@
 High-swing bias generator: output currents with sixteen inverters toggling on a shared VDD
 
 * supplies
-* The generator and the inverters share the node vdd, fed through 2 Ohm.
-Vdd supply 0 {vdd}
+* The generator and the inverters share the node vdd, fed through 2 Ohm. The ramp
+* powers them up to the started state and is flattened for the clock run.
+.param ramp_from=0
+Vdd supply 0 dc {vdd} pwl(0 {ramp_from * vdd} 1u {vdd})
 Rshared supply vdd 2
 
 * device under test, outputs held at 0.9 V
@@ -12,8 +14,9 @@ Vsrc isrc 0 dc 0.9
 
 * 50 MHz clock
 * The edges fall 5 ns into each half period, away from the period boundaries
-* where the charge meters are read.
-Vclk clk 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* where the charge meters are read. The clock stays low during the power-up.
+.param clock_delay=1
+Vclk clk 0 pulse(0 {vdd} {clock_delay} 100p 100p 9.9n 20n)
 
 * sixteen inverters
 Xinv1 clk 0 0 vdd vdd y1 sky130_fd_sc_hd__inv_2
@@ -66,8 +69,13 @@ Csrc qsrc 0 100p
 Rsrc qsrc 0 1e12
 
 * started state
-.nodeset v(xdut.rs)=0.06 v(xdut.vbn)=0.63 v(xdut.vcn)=0.74 v(xdut.st)=0
-.nodeset v(xdut.vbp)={vdd-1.14} v(xdut.vcp)={vdd-1.29}
+* The multiplier also has a state with no current, and the xhigh_po model gives a
+* false solution at large voltages, which Newton steps from rough nodesets reach at
+* some corners. The operating point therefore starts from nodesets taken at the
+* end of a power-up transient.
+.param ns_rs=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
+.nodeset v(xdut.rs)={ns_rs} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
+.nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
 
 * integration
 * At the default reltol the outputs start about 0.002 % off the transient's own
@@ -76,7 +84,26 @@ Rsrc qsrc 0 1e12
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.rs) v(xdut.vbn) v(xdut.vcn) v(xdut.vbp) v(xdut.vcp) i(vsnk) i(vsrc) v(qsnk) v(qsrc)
+save v(vdd) v(xdut.rs) v(xdut.vbn) v(xdut.vcn) v(xdut.vbp) v(xdut.vcp) v(xdut.st) i(vsnk) i(vsrc) v(qsnk) v(qsrc)
+
+* power-up, then the operating point from its last point
+tran 10n 20u 0 20n
+let last = length(time) - 1
+let rs = v(xdut.rs)[last]
+let vbn = v(xdut.vbn)[last]
+let vcn = v(xdut.vcn)[last]
+let vbp = v(xdut.vbp)[last]
+let vcp = v(xdut.vcp)[last]
+let st = v(xdut.st)[last]
+alterparam ns_rs = $&rs
+alterparam ns_vbn = $&vbn
+alterparam ns_vcn = $&vcn
+alterparam ns_vbp = $&vbp
+alterparam ns_vcp = $&vcp
+alterparam ns_st = $&st
+alterparam ramp_from = 1
+alterparam clock_delay = 5n
+reset
 op
 
 * operating point guard
@@ -95,7 +122,7 @@ if vecmax(v(xdut.vbn) - v(vdd)) > 0 or vecmax(v(xdut.vcn) - v(vdd)) > 0 or vecma
   quit 1
 end
 if vecmin(abs(i(vsnk))) < 0.1u or vecmin(abs(i(vsrc))) < 0.1u
-  echo "guard: an output under 1 % of nominal, the generator is off"
+  echo "guard: an output under 1 % of nominal, a dead solution"
   quit 1
 end
 
@@ -109,7 +136,7 @@ let source_dc = i(vsrc)
 
 * clock run
 * A run is settled when the period averages of its last 0.5 us (25 periods) lie
-* within 0.01 % of the DC current, a hundredth of the limit. ngspice cannot continue
+* within 0.01 % of the DC current of each other, a hundredth of the limit. ngspice cannot continue
 * a transient, so an unsettled run is repeated longer, at most twice.
 foreach run_end 3u 4.5u 6u
   tran 100p $run_end 0 100p
@@ -144,7 +171,7 @@ foreach run_end 3u 4.5u 6u
   * The instantaneous currents cross zero at the edges, so this check reads the
   * period averages.
   if vecmin(abs(sink_average)) < 0.1u or vecmin(abs(source_average)) < 0.1u
-    echo "guard: an output under 1 % of nominal, the generator is off"
+    echo "guard: an output under 1 % of nominal, a dead solution"
     quit 1
   end
 

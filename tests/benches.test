@@ -81,7 +81,7 @@ test guard-3 {VCN held above VDD voids the run} -body {
 } -result {1 1}
 
 # Both outputs open, in every bench
-foreach bench {compliance rout line psr ripple startup mismatch} {
+foreach bench {compliance rout line psr ripple startup mismatch noise} {
     test guard-open-$bench "outputs that carry no current void the $bench bench" -body {
         void_says [bench_run open_$bench $bench faults/guard_open.patch] \
             "guard: an output under 1 % of nominal, a dead solution"
@@ -137,6 +137,11 @@ test slow-2 {with the injectors the slow start reaches the operating point} -bod
     list [dict get $result voided] [expr {abs([figure $result slow_isnk_ua] - [figure $result isnk_ua]) < 0.01}] \
         [expr {abs([figure $result slow_isrc_ua] - [figure $result isrc_ua]) < 0.01}]
 } -result {0 1 1}
+
+test noise-settle-1 {a sink that drifts through every clock run voids the noise run} -body {
+    void_says [bench_run noise_drifting noise faults/drifting.patch] \
+        "noise: the period averages still drift after 6 us"
+} -result {1 1}
 
 # Currents far off nominal
 

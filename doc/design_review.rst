@@ -134,8 +134,12 @@ Findings of the first review
      - minor
      - Start from the operating point with one thread, and run the clock for
        at least 3 us (case 2 below).
-     - NOISE_COVERED
-     - NOISE_STATUS
+     - The noise bench at all ten corners: one corner alone takes 20 to 25 s on
+       the schematic (tt and sf_cold_low at commit 7e983ee). The whole
+       ``signoff run signoff/biasgen.toml`` took 173 s under ``taskset -c 0,1``
+       at commit 7e983ee, faults included.
+     - covered on the schematic; the extracted netlist's time waits for the
+       layout
 
 Findings of the review of the layout plan
 -----------------------------------------
@@ -288,7 +292,8 @@ simulation. We ran the shortest check we could for each.
      - hand calculation of the slow mode (below), no bench
      - The case holds. The slow mode is about 0.6 us, so ten 20 ns periods show
        only about 28 % of a lasting shift.
-     - not built yet
+     - built: the noise bench runs the clock for at least 3 us and voids a run
+       that has not settled by 6 us
 
 Mismatch at the cold current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -382,9 +387,11 @@ reads about 0.6 %, and one of up to 3.5 % still passes the 1 % row. After 3 us,
 about 99 % has appeared. This treats the slow mode as a single exponential, which
 flatters the short window, because the two-pole response starts more slowly still.
 
-The noise bench is not built yet. It must follow this rule: run the clock for at
-least 3 us and until successive period averages stop drifting, report the largest
-change of the period average over the whole run, and fail the run when it has not
-settled. At the cost measured in R9 (25 to 181 s per microsecond of toggling) a
-3 us window takes 75 to 543 s a corner, so the CI time of R9 must be measured
-with this window.
+The noise bench (benches/noise.sp) follows this rule. It runs the clock for 3 us,
+reruns it at 4.5 us and 6 us while the period averages of the last 0.5 us still
+spread over more than 0.01 %, reports the largest change of the period average
+over the whole run, and voids the run when it has not settled by 6 us. The
+schematic's decaps grew to 5,000 um2 a node, about 42 pF of gate, which slows the
+loop beyond the figures above, yet every corner settled within the first 3 us, and
+the largest change read 0.0011 % (source, sf_cold_low). A corner takes 20 to 25 s,
+far less than R9 feared (doc/generator.rst).

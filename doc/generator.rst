@@ -1,0 +1,455 @@
+High-swing bias generator
+=========================
+
+The generator is a constant-gm beta multiplier (K = 4) whose two halves carry
+wide-swing cascodes, so every matched pair sees equal drain voltages. Its mirrors
+copy the multiplier's current into one n-sink and one p-source output of about
+10 uA. The cascode gates VCN and VCP come from diodes at a quarter of the unit W/L,
+so each mirror device runs near V_DS = V_ov, as in the "High-Swing Current Mirrors"
+lecture notes (the cascode current source bias generator). This page describes the
+schematic (blocks/biasgen/biasgen.spice), its benches and what they give. The layout
+is not drawn yet.
+
+.. list-table:: Ports of biasgen
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - ground
+     - the only substrate tie
+   * - ISNK
+     - output
+     - sinks about 10 uA, compliant from 0.4 V up
+   * - ISRC
+     - output
+     - sources about 10 uA, compliant up to VDD - 0.4 V
+
+The inner nets VBN, VCN, VBP, VCP, RS and ST carry those names in biasgen, so the
+benches probe them as ``xdut.vbn`` and so on.
+
+Schematic
+---------
+
+biasgen holds mirror_n, mirror_p, R, the start-up devices and the decaps. mirror_n
+and mirror_p are cells of their own because the mismatch rows are measured on them.
+
+.. list-table:: Devices (L in um, W and gate area in um and um2)
+   :header-rows: 1
+
+   * - Device
+     - Cell
+     - W, L, fingers
+     - Gate area
+     - Role
+   * - MN1, MNO, MN5
+     - mirror_n
+     - 40, 5, 8
+     - 200 each
+     - reference diode, sink, feeder of MPB
+   * - MN2
+     - mirror_n
+     - four instances of 40, 5, 8
+     - 800
+     - K = 4 device over R
+   * - MN1C, MNOC
+     - mirror_n
+     - 80, 5, 16
+     - 400 each
+     - cascodes of MN1 and MNO
+   * - MN2C
+     - mirror_n
+     - four instances of 80, 5, 16
+     - 1,600
+     - cascode of each MN2 unit
+   * - MNB
+     - mirror_n
+     - 10, 5, 2
+     - 50
+     - quarter diode, sets VCN
+   * - MP3, MP4, MP5, MPO
+     - mirror_p
+     - 80, 5, 16
+     - 400 each
+     - reference diode, mirror, feeder of MNB, source
+   * - MP3C, MP4C, MPOC
+     - mirror_p
+     - 160, 5, 32
+     - 800 each
+     - cascodes of MP3, MP4 and MPO
+   * - MPB
+     - mirror_p
+     - 20, 5, 4
+     - 100
+     - quarter diode, sets VCP
+   * - R
+     - biasgen
+     - two res_xhigh_po segments, w 1.41, l 2.0
+     -
+     - 6005.5 Ohm at tt
+   * - MS1
+     - biasgen
+     - pfet 0.5, 20, 1
+     - 10
+     - weak pull-up of ST
+   * - MS2
+     - biasgen
+     - nfet 4, 0.5, 1
+     - 2
+     - pulls ST low once VBN is up
+   * - MS3, MS4
+     - biasgen
+     - nfet 2, 4, 1
+     - 8 each
+     - injectors on VBP and VCP, gated by ST
+   * - DBN
+     - biasgen
+     - nfet 500, 10, 10
+     - 5,000
+     - decap of VBN to VSS
+   * - DBP
+     - biasgen
+     - pfet 500, 10, 10
+     - 5,000
+     - decap of VBP to VDD
+
+The sizes are those of the hand analysis (doc/analysis.rst): units of W/L 8 (nfet)
+and 16 (pfet) at L 5 um, sized for a mismatch sigma under 0.7 % at the coldest
+delivered current, cascodes at twice the unit W/L, and R for 10 uA at tt. mirror_n
+holds 3,850 um2 of gate and mirror_p 4,100 um2; with its decap each half comes to
+8,850 um2 (NMOS) and 9,100 um2 (PMOS), and the start-up devices add 28 um2.
+
+Every MOS instance carries ad, as, pd and ps from its fingers, because the kit's
+device wrappers take them as zero otherwise. Drains sit on the int((nf + 1) / 2)
+inner strips and sources on the int((nf + 2) / 2) others, each strip 0.29 um long,
+so the unit nfet (W 40, nf 8, 5 um fingers) has ad = 4 x 5 x 0.29 = 5.8 um2 and
+pd = 2 x 4 x (5 + 0.29) = 42.32 um.
+
+Every device is at the unit's L of 5 um, cascodes and feeders included. Only the
+feeders MP5 and MN5 could take a shorter L without a cost, because MN1C and MNOC
+set the V_DS of MN1 and MNO and must share their V_GS (and MN2C and MP4C likewise
+with MN1C and MP3C), and MNOC and MPOC set R_out. The feeders hold 600 um2 of gate
+between them, so we left them at L 5 and left the area to the layout, where the
+stretch row of 20,000 um2 is far off already with 10,000 um2 of decap.
+
+The decaps are MOS gate, an nfet with its gate on VBN and the rest on VSS and a pfet
+with its gate on VBP and the rest on VDD, so each mirror gate follows the rail that
+its mirror's sources sit on. We sized them with the psr bench at sf_cold_low, the
+worst corner, on copies of the schematic with only the decap width changed (L 10,
+nf 10), at commit 11bb396:
+
+.. list-table:: Decap against supply transconductance at 1 MHz, sf_cold_low
+   :header-rows: 1
+
+   * - Gate area a node
+     - Sink
+     - Source
+     - Margin to 2 uS
+   * - 3,000 um2
+     - 1.33 uS
+     - 1.76 uS
+     - 12 %
+   * - 4,000 um2
+     - 1.07 uS
+     - 1.51 uS
+     - 25 %
+   * - 5,000 um2
+     - 0.90 uS
+     - 1.32 uS
+     - 34 %
+   * - 6,000 um2
+     - 0.77 uS
+     - 1.18 uS
+     - 41 %
+
+We took 5,000 um2. The margin is what the routes may spend once the layout is
+extracted, about 0.5 uS for every 100 fF between VBN or VBP and the opposite rail,
+so 5,000 um2 leaves about 135 fF where 3,000 um2 would leave about 50 fF. The decap
+also slows the loop, and start-up at ss_cold_low takes 3.7 us instead of about
+2 us.
+
+Start-up
+~~~~~~~~
+
+MS1 holds ST high while the multiplier is off, and MS3 and MS4 then pull VBP and
+VCP down, which starts both halves, because each cascode bias is fed by the other
+polarity. Once VBN rises, MS2 pulls ST to a few millivolts and the injectors turn
+off. During a 1 us supply ramp the junctions of the opposite-polarity drains on the
+gate nodes start the multiplier without help, so the startup bench also ramps VDD
+over 1 ms, where only the injectors can start it (slow_isnk_ua and slow_isrc_ua).
+With the injectors' gates on VSS the generator stays off after that ramp at every
+corner.
+
+Benches
+-------
+
+Each bench is a plain ngspice deck that signoff runs at every locked corner. It
+feeds the generator from ``{vdd}``, holds the outputs at 0.9 V through voltage
+sources, and prints its figures as ``name = number``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Method
+   * - compliance
+     - sink_err_pct, source_err_pct
+     - DC sweep of each output in 10 mV steps from 0.9 V (down to 0.4 V, up to
+       VDD - 0.4 V), largest deviation from the 0.9 V current
+   * - rout
+     - sink_mohm, source_mohm
+     - AC at 1 Hz with 1 V on the output
+   * - line
+     - sink_pct, source_pct
+     - transient ramp of VDD from 1.62 V to 1.98 V over 1 ms, (largest - least)
+       over the current at 1.8 V
+   * - psr
+     - sink_us, source_us
+     - AC on VDD, 20 points a decade from 1 Hz to 1 MHz, largest output current
+   * - ripple
+     - sink_us, source_us
+     - AC on VDD at 100 MHz
+   * - startup
+     - sink_t90_us, source_t90_us, kick_na
+     - 1 us ramp of VDD, gear integration, time after the ramp from which each
+       output stays within 10 % of its DC value; injector current at the DC
+       operating point
+   * - mismatch
+     - sink_ratio_pct, source_ratio_pct
+     - mirror_n and mirror_p alone, fed the currents of a biasgen beside them,
+       100 x copy / reference
+   * - noise
+     - sink_disturb_pct, source_disturb_pct
+     - sixteen sky130_fd_sc_hd__inv_2 at 50 MHz, each driving 25 fF, on a VDD
+       fed through 2 Ohm; largest change of the 20 ns period average
+   * - injector
+     - replica and device currents of MS3 and MS4
+     - the startup bench's replicas against the schematic's own devices; no row
+       uses it
+
+The multiplier also has a state with no current, and the xhigh_po model has a
+false solution at large voltages, which Newton steps from rough nodesets reach at
+some corners and with either fault planted (doc/design_review.rst, case S1).
+Every bench therefore powers the generator up in a 20 us transient, sets the
+nodesets of RS, VBN, VCN, VBP, VCP and ST to the values at its last point, and
+solves the operating point from there. The line sweep is a slow transient from the
+started state, because a DC sweep of VDD stalls and can fall onto the false
+solution.
+
+Every bench then checks its operating point and every point of its sweeps, and
+voids the run only on the signs of a false or dead solution: RS outside 0 to
+0.3 V, a bias node outside the rails, or an output under 1 % of nominal (0.1 uA).
+A current that is merely off nominal is printed as ``isnk_ua`` and ``isrc_ua`` and
+left to the rows, so a fault that drives the generator to 100 uA fails a row and
+is caught. tests/benches.test plants a case for each guard and shows it firing,
+and runs the line bench at five times the nominal current.
+
+The startup bench takes the final currents from the DC solution and voids a run
+whose last microsecond holds a step-to-step jump over 1 % of the final value,
+because trapezoidal integration rang there in the design review. An output that is
+still outside 10 % at the end of the 30 us window reads 29 us, which fails the row,
+and the log says so. Extraction renumbers the devices, so the injector current is
+read from replicas of MS3 and MS4, of the schematic's size, driven by copies of ST,
+VBP and VCP. The injector bench checked the replicas once against the schematic's
+own devices: their channel currents agree in every printed digit at all ten
+corners (23.2 pA for MS3 at ff_hot_high). kick_na reads the replicas' drain
+terminals, which also carry the drain junction's leakage and ngspice's gmin
+(47.9 pA for MS3 at ff_hot_high), so it is the larger of the two.
+
+The noise bench integrates each output current on 100 pF and takes the period
+averages from that charge, because summing the sampled currents leaves part of
+every edge's displacement spike, about 0.02 %, which is more than the figure. It
+runs the clock for 3 us, longer when the period averages of the last 0.5 us still
+spread over more than 0.01 %, and voids the run after 6 us. A coarser step limit
+(1 ns against 100 ps) and trapezoidal integration moved the figures by under 3 %.
+
+Results
+-------
+
+All figures below are from ``signoff run signoff/biasgen.toml`` at commit 7e983ee
+(signoff 1.6c, ngspice-45), on the schematic at the ten locked corners, the
+mismatch rows over 50 samples at tt.
+
+.. list-table:: Binding rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+   * - sink_compliance
+     - at most 2 %
+     - 0.246 %
+     - ss_cold_low
+     - 1.75 points
+   * - source_compliance
+     - at most 2 %
+     - 0.084 %
+     - ff_hot_high
+     - 1.92 points
+   * - sink_rout
+     - at least 20 MOhm
+     - 25.9 MOhm
+     - ff_cold_high
+     - 29 %
+   * - source_rout
+     - at least 20 MOhm
+     - 313 MOhm
+     - ff_hot_low
+     - 15.6 times
+   * - sink_line
+     - at most 3 %
+     - 0.124 %
+     - ss_cold_low
+     - 2.88 points
+   * - source_line
+     - at most 3 %
+     - 0.125 %
+     - ss_cold_low
+     - 2.88 points
+   * - sink_psr
+     - at most 2 uS
+     - 0.90 uS
+     - sf_cold_low
+     - 55 %
+   * - source_psr
+     - at most 2 uS
+     - 1.32 uS
+     - sf_cold_low
+     - 34 %
+   * - startup_sink
+     - at most 10 us
+     - 3.71 us
+     - ss_cold_low
+     - 6.3 us
+   * - startup_source
+     - at most 10 us
+     - 3.41 us
+     - ss_cold_low
+     - 6.6 us
+   * - startup_off
+     - at most 1 nA
+     - 0.095 nA
+     - ff_hot_high
+     - 0.905 nA
+   * - sink_mismatch
+     - sigma at most 1 %
+     - 0.489 %
+     - tt
+     - 51 %
+   * - source_mismatch
+     - sigma at most 1 %
+     - 0.491 %
+     - tt
+     - 51 %
+
+.. list-table:: Stretch rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - sink_digital_noise
+     - at most 1 %
+     - 0.0010 %
+     - sf_cold_low
+   * - source_digital_noise
+     - at most 1 %
+     - 0.0011 %
+     - sf_cold_low
+   * - sink_ripple_100mhz
+     - none
+     - 3.15 uS
+     - sf_cold_low
+   * - source_ripple_100mhz
+     - none
+     - 37.6 uS
+     - ss_hot_low
+   * - area
+     - at most 20,000 um2
+     - not measured
+     - no layout
+
+The delivered current runs from 6.89 uA (ss_cold_low) to 16.33 uA (ff_hot_high),
+10.04 uA at tt. The 100 MHz source figure is the output cascode's drain junction
+to its n-well, which couples VDD straight into ISRC.
+
+The mismatch rows are held at tt. The same bench at the other corners, with
+``signoff sim signoff/biasgen.toml mismatch --corner C`` at commit 3d4930e, gives:
+
+.. list-table:: Mismatch sigma over 50 samples
+   :header-rows: 1
+
+   * - Corner
+     - Delivered current
+     - Sink
+     - Source
+   * - tt
+     - 10.0 uA
+     - 0.489 %
+     - 0.491 %
+   * - ss_cold_low
+     - 6.9 uA
+     - 0.638 %
+     - 0.638 %
+   * - sf_cold_low
+     - 8.1 uA
+     - 0.612 %
+     - 0.610 %
+   * - ff_hot_high
+     - 16.3 uA
+     - 0.344 %
+     - 0.363 %
+
+The line figure is a transient ramp. At tt three DC operating points at 1.62, 1.8
+and 1.98 V (with the started state's nodesets) give 10.0333, 10.0372 and
+10.0402 uA, a change of 0.069 %, against 0.076 % from the ramp, which also sees
+the kit's small step of the current between 1.705 and 1.71 V.
+
+Faults
+------
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the
+project, and each entry names the row that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Planted as
+     - Row
+     - Result on the schematic
+   * - startup_conducting
+     - gates of MS3 and MS4 on VDD
+     - sink_line
+     - caught: 44.8 to 77.2 %, the generator at 45 to 115 uA
+   * - quarter_diode_sink_rout
+     - MNB and MPB at unit size
+     - sink_rout
+     - caught: 2.37 to 4.49 MOhm
+   * - quarter_diode_sink_compliance
+     - MNB and MPB at unit size
+     - sink_compliance
+     - uncaught: 1.21 to 1.67 % (ff_cold_high)
+   * - quarter_diode_source_compliance
+     - MNB and MPB at unit size
+     - source_compliance
+     - uncaught: 0.07 to 0.16 % (ff_hot_high)
+   * - quarter_diode_sink_line
+     - MNB and MPB at unit size
+     - sink_line
+     - uncaught: 1.21 to 2.94 % (sf_cold_low)
+
+A unit diode lowers VCN by about one V_ov, which puts the mirror devices in triode
+but also moves the compliance knee down, so the compliance rows hardly see it, as
+the design review expected. On these sizes the generator then runs at 7.8 to
+20.2 uA, a little above nominal, so the line change stays under 3 % too. The three
+uncaught entries stand in signoff/pending with these figures. The design was not
+changed to catch them.

@@ -90,6 +90,18 @@ let sink = abs(i(vsnk))
 let source = abs(i(vsrc))
 meas tran sink_1v8 find sink at=1.02m
 meas tran source_1v8 find source at=1.02m
+
+* ringing check
+* A step-to-step jump over 1 % of the 1.8 V current voids the run, as in the
+* startup bench, because the figure would then be the integration's.
+let last = length(time) - 1
+let sink_jump = vecmax(abs(sink[1,last] - sink[0,last-1])) / sink_1v8
+let source_jump = vecmax(abs(source[1,last] - source[0,last-1])) / source_1v8
+if sink_jump > 0.01 or source_jump > 0.01
+  echo "line: a jump over 1 % between two steps of the ramp, the integration rings"
+  quit 1
+end
+
 let sink_pct = 100 * (vecmax(sink) - vecmin(sink)) / sink_1v8
 let source_pct = 100 * (vecmax(source) - vecmin(source)) / source_1v8
 echo "sink_pct = $&sink_pct"

@@ -93,8 +93,9 @@ Findings of the first review
      - Gear integration, the final current taken from the DC solution, and a
        voided run when the last microsecond holds a step-to-step jump over 1 %.
      - The startup bench at all ten corners (t90 at most 3.71 us, ss_cold_low);
-       jump-1 in tests/benches.test fires the jump check, and settle-1 shows an
-       output that never settles reading the whole window.
+       jump-1 in tests/benches.test fires its jump check and jump-2 the line
+       bench's check of every step of its ramp, and settle-1 shows an output
+       that never settles reading the whole window.
      - covered
    * - R6
      - MS1 at W 0.42 L 20 stops ngspice at every ss corner ("Pclm is not

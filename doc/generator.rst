@@ -251,7 +251,8 @@ and runs the line bench at five times the nominal current.
 
 The startup bench takes the final currents from the DC solution and voids a run
 whose last microsecond holds a step-to-step jump over 1 % of the final value,
-because trapezoidal integration rang there in the design review. An output that is
+because trapezoidal integration rang there in the design review. The line bench
+voids a run with such a jump anywhere on its ramp. An output that is
 still outside 10 % at the end of the 30 us window reads 29 us, which fails the row,
 and the log says so. Extraction renumbers the devices, so the injector current is
 read from replicas of MS3 and MS4, of the schematic's size, driven by copies of ST,

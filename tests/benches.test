@@ -114,9 +114,14 @@ test guard-false-1 {fixed tt nodesets at ff_hot_high reach a false solution that
 
 # Start-up transient checks
 
-test jump-1 {a 10 MHz ripple on the sink voids the startup run on the jump check} -body {
+test jump-1 {a 10.3 MHz ripple on the sink voids the startup run on the jump check} -body {
     void_says [bench_run ringing startup faults/ringing.patch] \
         "startup: a jump over 1 % in the last microsecond"
+} -result {1 1}
+
+test jump-2 {the same ripple voids the line run on its step-to-step check} -body {
+    void_says [bench_run ringing_line line faults/ringing.patch] \
+        "line: a jump over 1 % between two steps of the ramp"
 } -result {1 1}
 
 test settle-1 {a sink that drifts away reads the whole window and says so} -body {

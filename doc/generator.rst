@@ -140,37 +140,43 @@ The decaps are MOS gate, an nfet with its gate on VBN and the rest on VSS and a 
 with its gate on VBP and the rest on VDD, so each mirror gate follows the rail that
 its mirror's sources sit on. We sized them with the psr bench at sf_cold_low, the
 worst corner, on copies of the schematic with only the decap width changed (L 10,
-nf 10), at commit 11bb396:
+nf 10), and ran the startup bench at ss_cold_low on the same copies
+(``signoff sim`` at commit e1d2340):
 
-.. list-table:: Decap against supply transconductance at 1 MHz, sf_cold_low
+.. list-table:: Decap against supply transconductance at 1 MHz (sf_cold_low) and start-up (ss_cold_low)
    :header-rows: 1
 
    * - Gate area a node
      - Sink
      - Source
      - Margin to 2 uS
+     - Sink t90
    * - 3,000 um2
      - 1.33 uS
      - 1.76 uS
      - 12 %
+     - 2.58 us
    * - 4,000 um2
      - 1.07 uS
      - 1.51 uS
      - 25 %
+     - 3.15 us
    * - 5,000 um2
      - 0.90 uS
      - 1.32 uS
      - 34 %
+     - 3.71 us
    * - 6,000 um2
      - 0.77 uS
      - 1.18 uS
      - 41 %
+     - 4.27 us
 
 We took 5,000 um2. The margin is what the routes may spend once the layout is
 extracted, about 0.5 uS for every 100 fF between VBN or VBP and the opposite rail,
 so 5,000 um2 leaves about 135 fF where 3,000 um2 would leave about 50 fF. The decap
-also slows the loop, and start-up at ss_cold_low takes 3.7 us instead of about
-2 us.
+also slows the loop, by about 0.57 us of start-up for every 1,000 um2, and the
+startup row keeps more than 6 us of margin.
 
 Start-up
 ~~~~~~~~
@@ -257,17 +263,20 @@ still outside 10 % at the end of the 30 us window reads 29 us, which fails the r
 and the log says so. Extraction renumbers the devices, so the injector current is
 read from replicas of MS3 and MS4, of the schematic's size, driven by copies of ST,
 VBP and VCP. The injector bench checked the replicas once against the schematic's
-own devices: their channel currents agree in every printed digit at all ten
-corners (23.2 pA for MS3 at ff_hot_high). kick_na reads the replicas' drain
+own devices (``signoff sim signoff/biasgen.toml injector`` at commit e1d2340):
+their channel currents agree in every printed digit at all ten corners (23.2 pA
+for MS3 at ff_hot_high). kick_na reads the replicas' drain
 terminals, which also carry the drain junction's leakage and ngspice's gmin
 (47.9 pA for MS3 at ff_hot_high), so it is the larger of the two.
 
 The noise bench integrates each output current on 100 pF and takes the period
 averages from that charge, because summing the sampled currents leaves part of
-every edge's displacement spike, about 0.02 %, which is more than the figure. It
-runs the clock for 3 us, longer when the period averages of the last 0.5 us still
-spread over more than 0.01 %, and voids the run after 6 us. A coarser step limit
-(1 ns against 100 ps) and trapezoidal integration moved the figures by under 3 %.
+every edge's displacement spike, about 0.02 % in trial runs, which is more than the
+figure. It runs the clock for 3 us, longer when the period averages of the last
+0.5 us still spread over more than 0.01 %, and voids the run after 6 us. In trial
+runs of an earlier version of the bench, which started from fixed nodesets, a
+coarser step limit (1 ns against 100 ps) and trapezoidal integration each moved the
+figures by under 3 %. Those runs were not repeated on the committed bench.
 
 Results
 -------
@@ -409,10 +418,11 @@ The mismatch rows are held at tt. The same bench at the other corners, with
      - 0.344 %
      - 0.363 %
 
-The line figure is a transient ramp. At tt three DC operating points at 1.62, 1.8
-and 1.98 V (with the started state's nodesets) give 10.0333, 10.0372 and
-10.0402 uA, a change of 0.069 %, against 0.076 % from the ramp, which also sees
-the kit's small step of the current between 1.705 and 1.71 V.
+The line figure is a transient ramp. As a second simulation, three DC operating
+points at 1.62, 1.8 and 1.98 V, solved in a copy of the line bench's tt run at
+commit e1d2340 from the started state's nodesets, give 10.0333, 10.0372 and
+10.0402 uA, a change of 0.069 %, against 0.076 % from the ramp, which also sees the
+kit's small step of the current between 1.705 and 1.71 V.
 
 Faults
 ------

@@ -421,8 +421,8 @@ The mismatch rows are held at tt. The same bench at the other corners, with
 The line figure is a transient ramp. As a second simulation, three DC operating
 points at 1.62, 1.8 and 1.98 V, solved in a copy of the line bench's tt run at
 commit e1d2340 from the started state's nodesets, give 10.0333, 10.0372 and
-10.0402 uA, a change of 0.069 %, against 0.076 % from the ramp, which also sees the
-kit's small step of the current between 1.705 and 1.71 V.
+10.0402 uA, a change of 0.069 %, against 0.076 % from the ramp, which takes the
+largest and least current over every point between the ends.
 
 Faults
 ------

@@ -45,6 +45,26 @@ alterparam ns_st = $&st
 reset
 op
 
+* operating point guard
+* Only a false or dead solution voids the run. A current that is merely off
+* nominal is printed and left to the rows.
+if vecmin(v(xdut.rs)) < 0 or vecmax(v(xdut.rs)) > 0.3
+  echo "guard: RS outside 0 to 0.3 V, a false solution"
+  quit 1
+end
+if vecmin(v(xdut.vbn)) < 0 or vecmin(v(xdut.vcn)) < 0 or vecmin(v(xdut.vbp)) < 0 or vecmin(v(xdut.vcp)) < 0
+  echo "guard: a bias node below VSS, a false solution"
+  quit 1
+end
+if vecmax(v(xdut.vbn) - v(vdd)) > 0 or vecmax(v(xdut.vcn) - v(vdd)) > 0 or vecmax(v(xdut.vbp) - v(vdd)) > 0 or vecmax(v(xdut.vcp) - v(vdd)) > 0
+  echo "guard: a bias node above VDD, a false solution"
+  quit 1
+end
+if vecmin(abs(i(vsnk))) < 0.1u or vecmin(abs(i(vsrc))) < 0.1u
+  echo "guard: an output under 1 % of nominal, a dead solution"
+  quit 1
+end
+
 * channel currents of replica and device, in pA
 * The startup bench reads the replicas' drain terminals, which also carry the
 * drain junction's leakage and ngspice's gmin, so those are printed beside.

@@ -255,9 +255,10 @@ or written down, and each has its test.
      - signoff/pending
    * - S4
      - With 3,000 um2 of MOS gate a node the source psr at sf_cold_low is
-       1.76 uS, 12 % under the row, because our units and cascodes are larger
-       than the plan's and carry more drain junction on the gate nodes. That
-       leaves about 50 fF for the routes.
+       1.76 uS, 12 % under the row, where the plan's schematic read 1.35 uS.
+       Our units and cascodes are 25 % wider than the plan's, with that much
+       more drain junction on the gate nodes, which we take to be the cause
+       (not run apart). That leaves about 50 fF for the routes.
      - The decaps grew to 5,000 um2 a node (1.32 uS, 34 % under the row,
        about 135 fF for the routes at 0.5 uS per 100 fF). The larger decaps
        slow the loop, and start-up takes up to 3.7 us (ss_cold_low).

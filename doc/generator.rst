@@ -258,16 +258,16 @@ and runs the line bench at five times the nominal current.
 The startup bench takes the final currents from the DC solution and voids a run
 whose last microsecond holds a step-to-step jump over 1 % of the final value,
 because trapezoidal integration rang there in the design review. The line bench
-voids a run with such a jump anywhere on its ramp. An output that is
-still outside 10 % at the end of the 30 us window reads 29 us, which fails the row,
-and the log says so. Extraction renumbers the devices, so the injector current is
-read from replicas of MS3 and MS4, of the schematic's size, driven by copies of ST,
-VBP and VCP. The injector bench checked the replicas once against the schematic's
-own devices (``signoff sim signoff/biasgen.toml injector`` at commit e1d2340):
-their channel currents agree in every printed digit at all ten corners (23.2 pA
-for MS3 at ff_hot_high). kick_na reads the replicas' drain
-terminals, which also carry the drain junction's leakage and ngspice's gmin
-(47.9 pA for MS3 at ff_hot_high), so it is the larger of the two.
+voids a run with such a jump anywhere on its ramp. An output that is still outside
+10 % at the end of the 30 us window reads 29 us, which fails the row, and the log
+says so. Extraction renumbers the devices, so the injector current is read from
+replicas of MS3 and MS4, of the schematic's size, driven by copies of ST, VBP and
+VCP. The injector bench checked the replicas once against the schematic's own
+devices (``signoff sim signoff/biasgen.toml injector`` at commit e1d2340): their
+channel currents agree in every printed digit at all ten corners (23.2 pA for MS3 at
+ff_hot_high). kick_na reads the replicas' drain terminals, which also carry the
+drain junction's leakage and ngspice's gmin (47.9 pA for MS3 at ff_hot_high), so it
+is the larger of the two.
 
 The noise bench integrates each output current on 100 pF and takes the period
 averages from that charge, because summing the sampled currents leaves part of

@@ -19,24 +19,26 @@ XMS3R kick3 st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 XMS4R kick4 st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * started state
-.param ns_rs=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
-.nodeset v(xdut.rs)={ns_rs} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
+.param ns_rs=0 ns_rm=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
+.nodeset v(xdut.rs)={ns_rs} v(xdut.rm)={ns_rm} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
 .nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
 .options method=gear
 
 .control
 set num_threads=1
 
-* power-up, then the operating point from its last point
-tran 10n 20u 0 20n
+* power-up from 0 V, then the operating point from its last point
+tran 10n 20u 0 20n uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]
+let rm = v(xdut.rm)[last]
 let vbn = v(xdut.vbn)[last]
 let vcn = v(xdut.vcn)[last]
 let vbp = v(xdut.vbp)[last]
 let vcp = v(xdut.vcp)[last]
 let st = v(xdut.st)[last]
 alterparam ns_rs = $&rs
+alterparam ns_rm = $&rm
 alterparam ns_vbn = $&vbn
 alterparam ns_vcn = $&vcn
 alterparam ns_vbp = $&vbp

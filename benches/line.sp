@@ -1,10 +1,11 @@
 High-swing bias generator: change of both outputs over VDD from 1.62 V to 1.98 V
 
 * supplies
-* The ramp powers the generator up, then VDD falls to 1.62 V and rises slowly to
-* 1.98 V. A DC sweep of VDD stalls and can land on the false xhigh_po solution,
-* so the sweep is this slow transient from the started state.
-Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 520u 1.62 1.52m 1.98)
+* VDD rises from 0 V over {rise}, then falls to 1.62 V and rises slowly to 1.98 V.
+* A DC sweep of VDD stalls and can land on the false xhigh_po solution, so the
+* sweep is this slow transient from the started state.
+.param rise=1u
+Vdd vdd 0 dc {vdd} pwl(0 0 {rise} {vdd} {rise + 19u} {vdd} 520u 1.62 1.52m 1.98)
 
 * device under test, outputs held at 0.9 V
 Xdut vdd 0 isnk isrc biasgen
@@ -15,25 +16,30 @@ Vsrc isrc 0 dc 0.9 ac 0
 * The multiplier also has a state with no current, and the xhigh_po model gives a
 * false solution at large voltages, which Newton steps from rough nodesets reach at
 * some corners. Every operating point therefore starts from nodesets taken at the
-* end of a power-up transient.
-.param ns_rs=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
-.nodeset v(xdut.rs)={ns_rs} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
+* end of a power-up transient. A transient that starts VDD from 0 V needs no
+* operating point and runs with uic, because on a finger-level netlist the one
+* solved before the line ramp reached the xhigh_po overflow, and any ngspice
+* error voids a signoff run.
+.param ns_rs=0 ns_rm=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
+.nodeset v(xdut.rs)={ns_rs} v(xdut.rm)={ns_rm} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
 .nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
 .options method=gear
 
 .control
 set num_threads=1
 
-* power-up, then the operating point from its last point
-tran 10n 20u 0 20n
+* power-up from 0 V, then the operating point from its last point
+tran 10n 20u 0 20n uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]
+let rm = v(xdut.rm)[last]
 let vbn = v(xdut.vbn)[last]
 let vcn = v(xdut.vcn)[last]
 let vbp = v(xdut.vbp)[last]
 let vcp = v(xdut.vcp)[last]
 let st = v(xdut.st)[last]
 alterparam ns_rs = $&rs
+alterparam ns_rm = $&rm
 alterparam ns_vbn = $&vbn
 alterparam ns_vcn = $&vcn
 alterparam ns_vbp = $&vbp
@@ -68,8 +74,15 @@ let isrc_ua = abs(i(vsrc)) * 1e6
 echo "isnk_ua = $&isnk_ua"
 echo "isrc_ua = $&isrc_ua"
 
-* rising part of the ramp, 1.62 V to 1.98 V in 1 ms
-tran 1u 1.52m 520u 2u
+* the whole supply waveform again from 0 V, saved over its rising part from
+* 1.62 V to 1.98 V in 1 ms
+* The ramp's 2 us steps cannot follow a 1 us power-up. Under them the generator
+* with the quarter-diode fault stayed off for over 0.9 ms at ss_res_low, where the
+* startup bench's 5 ns steps start it in 1.2 us, so this run powers up over
+* 400 us, and the injectors start it as in the startup bench's slow start.
+alterparam rise = 400u
+reset
+tran 1u 1.52m 520u 2u uic
 if vecmin(v(xdut.rs)) < 0 or vecmax(v(xdut.rs)) > 0.3
   echo "guard: RS outside 0 to 0.3 V, a false solution"
   quit 1

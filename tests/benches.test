@@ -148,6 +148,14 @@ test noise-settle-1 {a sink that drifts through every clock run voids the noise 
         "noise: the period averages still drift after 6 us"
 } -result {1 1}
 
+# A fault that slows the start
+# Under the ramp's 2 us steps a 1 us power-up left the generator with unit-size
+# bias diodes off for most of the ramp at ss_res_low, and the dead guard voided it.
+test line-fault-1 {with the quarter-diode fault the line bench gives its figure at ss_res_low} -body {
+    set result [bench_run quarter_line line faults/quarter_diode.patch ss_res_low]
+    list [dict get $result voided] [expr {[figure $result sink_pct] > 1 && [figure $result sink_pct] < 3}]
+} -result {0 1}
+
 # Currents far off nominal
 
 test five-1 {five times the nominal current still gives the line figure} -body {

@@ -12,7 +12,7 @@ SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef check-structure check-original analysis clean
+.PHONY: all test lef check-structure check-original analysis fingers clean
 
 all: build/.cells
 
@@ -61,3 +61,8 @@ analysis:
 	bash benches/run_core.sh build/analysis > build/analysis/core.log 2>&1 || { tail -5 build/analysis/core.log; exit 1; }
 	tclsh blocks/biasgen/analysis.tcl report build/analysis/devices.table build/analysis/core_tt.txt \
 		build/analysis/core_mismatch_tt.txt doc/analysis.rst
+
+# Finger-level netlist of the generator, the stand-in for its extraction that
+# tests/fingers_benches.test runs every bench on
+fingers:
+	tclsh blocks/biasgen/fingers.tcl blocks/biasgen/biasgen.spice tests/cases/biasgen/biasgen_fingers.spice

@@ -1,11 +1,11 @@
 High-swing bias generator: change of both outputs over VDD from 1.62 V to 1.98 V
 
 * supplies
-* VDD rises from 0 V over {rise}, then falls to 1.62 V and rises slowly to 1.98 V.
-* A DC sweep of VDD stalls and can land on the false xhigh_po solution, so the
-* sweep is this slow transient from the started state.
+* VDD rises from 0 V over {rise}, holds, falls to 1.62 V over 0.5 ms and rises
+* slowly to 1.98 V over 1 ms. A DC sweep of VDD stalls and can land on the false
+* xhigh_po solution, so the sweep is this slow transient from the started state.
 .param rise=1u
-Vdd vdd 0 dc {vdd} pwl(0 0 {rise} {vdd} {rise + 19u} {vdd} 520u 1.62 1.52m 1.98)
+Vdd vdd 0 dc {vdd} pwl(0 0 {rise} {vdd} {rise + 19u} {vdd} {rise + 519u} 1.62 {rise + 1.519m} 1.98)
 
 * device under test, outputs held at 0.9 V
 Xdut vdd 0 isnk isrc biasgen
@@ -75,14 +75,16 @@ echo "isnk_ua = $&isnk_ua"
 echo "isrc_ua = $&isrc_ua"
 
 * the whole supply waveform again from 0 V, saved over its rising part from
-* 1.62 V to 1.98 V in 1 ms
+* 1.62 V at 919 us to 1.98 V at 1.919 ms
 * The ramp's 2 us steps cannot follow a 1 us power-up. Under them the generator
 * with the quarter-diode fault stayed off for over 0.9 ms at ss_res_low, where the
 * startup bench's 5 ns steps start it in 1.2 us, so this run powers up over
-* 400 us, and the injectors start it as in the startup bench's slow start.
+* 400 us, and the injectors start it as in the startup bench's slow start. The
+* fall to 1.62 V keeps its 0.5 ms, because a faster fall leaves a displacement
+* current in the first points of the ramp.
 alterparam rise = 400u
 reset
-tran 1u 1.52m 520u 2u uic
+tran 1u 1.919m 919u 2u uic
 if vecmin(v(xdut.rs)) < 0 or vecmax(v(xdut.rs)) > 0.3
   echo "guard: RS outside 0 to 0.3 V, a false solution"
   quit 1
@@ -101,8 +103,8 @@ if vecmin(abs(i(vsnk))) < 0.1u or vecmin(abs(i(vsrc))) < 0.1u
 end
 let sink = abs(i(vsnk))
 let source = abs(i(vsrc))
-meas tran sink_1v8 find sink at=1.02m
-meas tran source_1v8 find source at=1.02m
+meas tran sink_1v8 find sink at=1.419m
+meas tran source_1v8 find source at=1.419m
 
 * ringing check
 * A step-to-step jump over 1 % of the 1.8 V current voids the run, as in the

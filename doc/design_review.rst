@@ -5,14 +5,15 @@ The generator is a wide-swing constant-gm beta multiplier (K = 4) whose mirrors
 copy 10 uA into one n-sink and one p-source output. Its cascode gates sit at
 V_T + 2V_ov, set by diodes at a quarter of the unit W/L, as in the "High-Swing
 Current Mirrors" lecture notes (textbook section 4.2.5.2). A design review of the
-plan found R1 to R9 below, and every finding must end up covered by a test or a
-run in the project.
+plan found R1 to R9 below, later reviews L1 to L5 and P1 to P3, and every finding
+must end up covered by a test or a run in the project.
 
 Built so far are the primitive library (the swing package, the grid in
 cells/primitives.txt and signoff/primitives.toml), the hand analysis of the
 generator (doc/analysis.rst, written by ``make analysis``), and the generator's
 schematic with every bench of the specification (blocks/biasgen/biasgen.spice,
-benches/, signoff/biasgen.toml, described in doc/generator.rst). The layout is not
+benches/, signoff/biasgen.toml, described in doc/generator.rst), and a finger-level
+netlist of the schematic that stands in for its extraction. The layout is not
 drawn yet, so every finding whose test needs extraction, LVS or the structure check
 on the generator stays open in part until it lands. The figures below come from
 ``signoff run signoff/biasgen.toml`` on the schematic, as doc/generator.rst names.
@@ -92,7 +93,7 @@ Findings of the first review
      - serious
      - Gear integration, the final current taken from the DC solution, and a
        voided run when the last microsecond holds a step-to-step jump over 1 %.
-     - The startup bench at all ten corners (t90 at most 3.71 us, ss_cold_low);
+     - The startup bench at all ten corners (t90 at most 3.72 us, ss_cold_low);
        jump-1 in tests/benches.test fires its jump check and jump-2 the line
        bench's check of every step of its ramp, and settle-1 shows an output
        that never settles reading the whole window.
@@ -263,6 +264,76 @@ or written down, and each has its test.
        about 135 fF for the routes at 0.5 uS per 100 fF). The larger decaps
        slow the loop, and start-up takes up to 3.7 us (ss_cold_low).
      - the psr and startup benches at all ten corners
+
+Findings of the review of the layout plan against the built schematic
+---------------------------------------------------------------------
+
+Once the schematic had landed, the layout plan was read against it, and every
+bench was run on a stand-in for the extracted netlist: the schematic with every
+nf=N device written as N one-finger instances and the dummy devices of the
+planned arrays added on the rails. Three findings came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 32 8 25 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Status
+   * - P1
+     - On the finger-level netlist the line bench voids at ss_cold_low with
+       ``Error: ... out of range for ^`` in the xhigh_po body of R2. The ramp's
+       transient first solved an operating point with VDD at 0 V from the
+       nodesets of the started state, and its Newton steps reached the model's
+       overflow. gmin stepping recovers, but any ngspice error voids a signoff
+       run, and whether it happened turned on details as small as one nodeset.
+     - serious
+     - Every transient that starts VDD from 0 V runs with uic and solves no
+       operating point. The line ramp powers the generator up over 400 us, which
+       its 2 us steps can follow. Operating points and sweeps keep the nodesets
+       of the started state, on RS, RM, VBN, VCN, VBP, VCP and ST, the nets that
+       the top cell will label.
+     - tests/fingers_benches.test runs every row bench on the finger-level
+       netlist (blocks/biasgen/fingers.tcl, 530 MOS instances, 188 of them
+       dummies) at the ten corners, mismatch with three samples a corner, and
+       fails on a voided run or a missing figure. finger-uic-1 takes the uic
+       away from the line bench and sees it void at ss_cold_low, as here.
+     - covered on the finger-level netlist; the test stays until the RC
+       extraction runs the same benches in CI
+   * - P2
+     - signoff flattens the layout for LVS and names nets only from the top
+       cell's labels, so mirror_n's and mirror_p's labels name nothing inside
+       biasgen, and RM vanishes when the two segments of R merge.
+     - minor
+     - LVS is flat. The top cell will label every net that a bench probes or
+       sets, RM included. mirror_n and mirror_p are still signed off as cells of
+       their own for the mismatch rows.
+     - The benches probe and set only those nets (RM among the nodesets now).
+       LVS of biasgen comes with the layout.
+     - waits for the layout
+   * - P3
+     - No row bounds the delivered current. With R written as three segments
+       (about 9.0 kOhm) the generator delivers 6.1 uA at tt. The compliance,
+       rout, psr and startup rows still pass at every corner and line fails only
+       at ss_cold_low, and a layout drawn to such a schematic passes LVS.
+     - minor
+     - Project rows sink_current and source_current in signoff/biasgen.toml hold
+       both outputs at tt to 10 uA within 3 %. doc/generator.rst gives the
+       delivered current at every corner.
+     - The three_segment_r fault entry, caught by spec:sink_current (6.15 uA at
+       tt). Its layout half comes with the layout.
+     - covered on the schematic
+
+While fixing P1 we found that the line ramp's 2 us steps cannot follow a 1 us
+power-up: with the quarter-diode fault planted, the generator stayed off for most
+of the ramp at ss_res_low and the dead-output guard voided the run, while the
+startup bench's 5 ns steps start the same circuit in 1.2 us. The ramp now powers
+up over 400 us, where the injectors start the generator as in the startup bench's
+slow start, and line-fault-1 in tests/benches.test holds the line figure at
+ss_res_low with the fault planted.
 
 Cases of the second review
 --------------------------

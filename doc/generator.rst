@@ -29,8 +29,8 @@ is not drawn yet.
      - output
      - sources about 10 uA, compliant up to VDD - 0.4 V
 
-The inner nets VBN, VCN, VBP, VCP, RS and ST carry those names in biasgen, so the
-benches probe them as ``xdut.vbn`` and so on.
+The inner nets VBN, VCN, VBP, VCP, RS, RM and ST carry those names in biasgen, so
+the benches probe them as ``xdut.vbn`` and so on.
 
 Schematic
 ---------
@@ -242,10 +242,25 @@ The multiplier also has a state with no current, and the xhigh_po model has a
 false solution at large voltages, which Newton steps from rough nodesets reach at
 some corners and with either fault planted (doc/design_review.rst, case S1).
 Every bench therefore powers the generator up in a 20 us transient, sets the
-nodesets of RS, VBN, VCN, VBP, VCP and ST to the values at its last point, and
-solves the operating point from there. The line sweep is a slow transient from the
-started state, because a DC sweep of VDD stalls and can fall onto the false
-solution.
+nodesets of RS, RM, VBN, VCN, VBP, VCP and ST to the values at its last point, and
+solves the operating point from there. These are the nets that the top cell of the
+layout labels, so the nodesets still reach them after extraction. The line sweep is
+a slow transient from the started state, because a DC sweep of VDD stalls and can
+fall onto the false solution.
+
+Every transient that starts VDD from 0 V runs with ``uic``, so ngspice solves no
+operating point before it. Without it, the line bench's ramp first solved an
+operating point with VDD at 0 V from the nodesets of the started state, and on the
+finger-level netlist below its Newton steps reached the xhigh_po overflow at
+ss_cold_low (``Error: ... out of range for ^``). gmin stepping recovers, but any
+ngspice error voids a signoff run (doc/design_review.rst, P1). The ramp itself
+powers the generator up over 400 us rather than 1 us, because its 2 us steps
+cannot follow a 1 us power-up: with the quarter-diode fault planted, the
+generator then stayed off for most of the ramp at ss_res_low, while the startup
+bench's 5 ns steps start it in 1.2 us. The fall to 1.62 V that follows keeps its
+0.5 ms, because a fall over 0.1 ms left a displacement current in the first
+points of the ramp and raised the figure at tt from 0.076 to 0.088 % in a trial
+run on the schematic (a copy of the bench, not committed).
 
 Every bench then checks its operating point and every point of its sweeps, and
 voids the run only on the signs of a false or dead solution: RS outside 0 to
@@ -278,10 +293,199 @@ runs of an earlier version of the bench, which started from fixed nodesets, a
 coarser step limit (1 ns against 100 ps) and trapezoidal integration each moved the
 figures by under 3 %. Those runs were not repeated on the committed bench.
 
+Finger-level netlist
+--------------------
+
+Until the layout exists, a finger-level netlist stands in for its extraction.
+blocks/biasgen/fingers.tcl reads the schematic and writes
+tests/cases/biasgen/biasgen_fingers.spice (``make fingers``) in the form that
+Magic's extraction takes. Every MOS instance becomes nf instances of one finger
+each, and its ad, as, pd and ps are split by the strips each finger touches: an
+end finger takes the whole of its outer strip, and two neighbours take half of
+the strip they share, so the unit nfet's first finger gets as = 1.45 um2 and
+ad = 0.725 um2. The dummies that the planned arrays carry are added on their
+rails, with gate, drain and source on the rail and the body on the array's.
+
+We counted the dummies from the layout plan of the architecture, with the mirror
+array's rule: an end dummy at each end of every row, and a dummy row below and
+above, each as long as a device row with its end dummies. The row counts are
+those that the architecture's area study gives for the n core (four), the n
+cascodes (eight) and the p units (eight). For MN2 and the p cascodes we took four
+and eight rows, eight and twelve fingers a row. Each plain device row has its two
+end dummies, and R a dummy segment at each end. The decaps carry none, because all
+their fingers sit on the same two nets.
+
+.. list-table:: Dummies of the planned arrays
+   :header-rows: 1
+
+   * - Array
+     - Devices
+     - Fingers, rows
+     - Dummies
+     - Rail
+   * - n core
+     - MN1, MNO, MN5
+     - 24, 4
+     - 8 + 2 x 8 = 24
+     - VSS
+   * - MN2
+     - the four units of MN2
+     - 32, 4
+     - 8 + 2 x 10 = 28
+     - RS
+   * - n cascodes
+     - MN1C, MNOC, the four MN2C
+     - 96, 8
+     - 16 + 2 x 14 = 44
+     - VSS
+   * - MNB
+     - plain row
+     - 2
+     - 2
+     - VSS
+   * - p core
+     - MP3, MP4, MP5, MPO
+     - 64, 8
+     - 16 + 2 x 10 = 36
+     - VDD
+   * - p cascodes
+     - MP3C, MP4C, MPOC
+     - 96, 8
+     - 16 + 2 x 14 = 44
+     - VDD
+   * - MPB
+     - plain row
+     - 4
+     - 2
+     - VDD
+   * - start-up
+     - MS1 to MS4, a plain row each
+     - 1 each
+     - 8
+     - VDD (MS1), VSS
+   * - R
+     - two xhigh_po segments
+     - 2
+     - 2 segments
+     - VSS
+
+That makes 188 dummy fingers beside the 342 fingers of the devices, 530 MOS
+instances in all, where the design review's stand-in counted 124 dummies. The
+plan in the script follows the arrays once they are drawn. tests/fingers.test
+holds the committed netlist to what the script writes, every device's fingers to
+the schematic's width and junctions, and every dummy to its rail, and shows the
+script stopping on a garbled or missing instance line.
+
+tests/fingers_benches.test runs every row bench on this netlist at the ten locked
+corners (mismatch with three samples a corner) through ``signoff sim`` with
+``-D netlist=tests/cases/biasgen/biasgen_fingers.spice``, and fails on any voided
+run or missing figure. It also runs the line bench with its uic taken away, which
+must void at ss_cold_low (doc/design_review.rst, P1). It stays in CI until the RC
+extraction of the layout runs the same benches there.
+
+Every row holds on the finger-level netlist with nearly the schematic's margin.
+The table gives the worst corner of each row, from ``signoff sim
+signoff/biasgen.toml BENCH -D netlist=tests/cases/biasgen/biasgen_fingers.spice``
+with the decks and netlist of commit 20c7737 (mismatch over 50 samples at tt, the
+other benches without mismatch at the ten corners), beside the schematic's from
+the run named under Results.
+
+.. list-table:: Worst figure of each row, finger-level netlist and schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Finger-level
+     - Schematic
+   * - sink_compliance
+     - at most 2 %
+     - 0.249 % (ss_cold_low)
+     - 0.246 % (ss_cold_low)
+   * - source_compliance
+     - at most 2 %
+     - 0.084 % (ff_hot_high)
+     - 0.084 % (ff_hot_high)
+   * - sink_rout
+     - at least 20 MOhm
+     - 26.1 MOhm (ff_cold_high)
+     - 25.9 MOhm (ff_cold_high)
+   * - source_rout
+     - at least 20 MOhm
+     - 310 MOhm (ff_hot_low)
+     - 313 MOhm (ff_hot_low)
+   * - sink_line
+     - at most 3 %
+     - 0.126 % (ss_cold_low)
+     - 0.124 % (ss_cold_low)
+   * - source_line
+     - at most 3 %
+     - 0.127 % (ss_cold_low)
+     - 0.125 % (ss_cold_low)
+   * - sink_psr
+     - at most 2 uS
+     - 0.91 uS (sf_cold_low)
+     - 0.90 uS (sf_cold_low)
+   * - source_psr
+     - at most 2 uS
+     - 1.34 uS (sf_cold_low)
+     - 1.32 uS (sf_cold_low)
+   * - startup_sink
+     - at most 10 us
+     - 3.70 us (ss_cold_low)
+     - 3.72 us (ss_cold_low)
+   * - startup_source
+     - at most 10 us
+     - 3.40 us (ss_cold_low)
+     - 3.41 us (ss_cold_low)
+   * - startup_off
+     - at most 1 nA
+     - 0.095 nA (ff_hot_high)
+     - 0.095 nA (ff_hot_high)
+   * - sink_mismatch
+     - sigma at most 1 %
+     - 0.482 % (tt)
+     - 0.489 % (tt)
+   * - source_mismatch
+     - sigma at most 1 %
+     - 0.580 % (tt)
+     - 0.491 % (tt)
+   * - sink_current
+     - 9.7 to 10.3 uA at tt
+     - 10.04 uA
+     - 10.04 uA
+   * - source_current
+     - 9.7 to 10.3 uA at tt
+     - 10.03 uA
+     - 10.03 uA
+   * - sink_digital_noise (stretch)
+     - at most 1 %
+     - 0.0010 % (sf_cold_low)
+     - 0.0010 % (sf_cold_low)
+   * - source_digital_noise (stretch)
+     - at most 1 %
+     - 0.0011 % (sf_cold_low)
+     - 0.0011 % (sf_cold_low)
+   * - sink_ripple_100mhz (stretch)
+     - none
+     - 3.18 uS (sf_cold_low)
+     - 3.15 uS (sf_cold_low)
+   * - source_ripple_100mhz (stretch)
+     - none
+     - 37.6 uS (ss_hot_low)
+     - 37.6 uS (ss_hot_low)
+
+The source mismatch reads 18 % higher on the finger-level netlist with the default
+seed. A 50-sample sigma carries about 10 % of statistical error, so we ran both
+netlists with seeds 2 and 3 as well (``--seed N``): the finger-level netlist gave
+0.540 and 0.517 % (sink) and 0.484 and 0.412 % (source), the schematic 0.514 and
+0.444 % (sink) and 0.472 and 0.436 % (source). Over the three seeds the finger-level
+netlist reads about 6 % higher on both outputs, which is within the sampling error,
+and every seed holds the 1 % row with a margin of at least 42 %.
+
 Results
 -------
 
-All figures below are from ``signoff run signoff/biasgen.toml`` at commit 7e983ee
+All figures below are from ``signoff run signoff/biasgen.toml`` at commit 20c7737
 (signoff 1.6c, ngspice-45), on the schematic at the ten locked corners, the
 mismatch rows over 50 samples at tt.
 
@@ -335,7 +539,7 @@ mismatch rows over 50 samples at tt.
      - 34 %
    * - startup_sink
      - at most 10 us
-     - 3.71 us
+     - 3.72 us
      - ss_cold_low
      - 6.3 us
    * - startup_source
@@ -387,9 +591,67 @@ mismatch rows over 50 samples at tt.
      - not measured
      - no layout
 
+The 100 MHz source figure is the output cascode's drain junction to its n-well,
+which couples VDD straight into ISRC.
+
+No row of the specification bounds the delivered current, and with R drawn wrong
+the layout would still pass LVS and most rows (doc/design_review.rst, P3). Two
+project rows therefore hold both outputs at tt to 10 uA within 3 %. They are
+judged at tt alone, because the constant-gm loop makes the current follow mobility
+over the corners by design, and the table below gives its range.
+
+.. list-table:: Project rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure at tt
+   * - sink_current
+     - 9.7 to 10.3 uA
+     - 10.04 uA
+   * - source_current
+     - 9.7 to 10.3 uA
+     - 10.03 uA
+
+.. list-table:: Delivered current at 0.9 V, from the compliance bench's operating point
+   :header-rows: 1
+
+   * - Corner
+     - Sink
+     - Source
+   * - tt
+     - 10.04 uA
+     - 10.03 uA
+   * - ss_hot_low
+     - 11.23 uA
+     - 11.22 uA
+   * - ss_cold_low
+     - 6.89 uA
+     - 6.88 uA
+   * - ff_cold_high
+     - 9.94 uA
+     - 9.93 uA
+   * - ff_hot_high
+     - 16.33 uA
+     - 16.32 uA
+   * - ff_hot_low
+     - 11.16 uA
+     - 11.15 uA
+   * - sf_cold_low
+     - 8.14 uA
+     - 8.13 uA
+   * - fs_hot_high
+     - 13.32 uA
+     - 13.31 uA
+   * - ss_res_low
+     - 12.36 uA
+     - 12.35 uA
+   * - ff_res_high
+     - 8.44 uA
+     - 8.43 uA
+
 The delivered current runs from 6.89 uA (ss_cold_low) to 16.33 uA (ff_hot_high),
-10.04 uA at tt. The 100 MHz source figure is the output cascode's drain junction
-to its n-well, which couples VDD straight into ISRC.
+about 2.4 times, and both outputs agree within 0.13 % at every corner.
 
 The mismatch rows are held at tt. The same bench at the other corners, with
 ``signoff sim signoff/biasgen.toml mismatch --corner C`` at commit 3d4930e, gives:
@@ -457,6 +719,10 @@ project, and each entry names the row that must fail.
      - MNB and MPB at unit size
      - sink_line
      - uncaught: 1.21 to 2.94 % (sf_cold_low)
+   * - three_segment_r
+     - R as three segments, about 9.0 kOhm
+     - sink_current
+     - caught: 6.15 uA at tt
 
 A unit diode lowers VCN by about one V_ov, which puts the mirror devices in triode
 but also moves the compliance knee down, so the compliance rows hardly see it, as
@@ -464,3 +730,10 @@ the design review expected. On these sizes the generator then runs at 7.8 to
 20.2 uA, a little above nominal, so the line change stays under 3 % too. The three
 uncaught entries stand in signoff/pending with these figures. The design was not
 changed to catch them.
+
+With R written as three segments the generator delivers 6.15 uA at tt, and on the
+schematic the compliance, rout, psr and startup rows still pass at every corner,
+while line fails only at ss_cold_low (11.96 %). These figures come from ``signoff
+sim signoff/biasgen.toml compliance rout line psr startup -D netlist=FILE`` on a
+copy of the schematic with the patch applied, at commit 20c7737. The delivered-current row catches
+it. Every fault here is planted in the schematic alone until the layout exists.

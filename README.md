@@ -17,6 +17,7 @@ make test             # runs the tests and signoff on every configuration in sig
 make check-structure  # guard rings, dummy rows and end dummies of every built cell
 make check-original   # the guard rings against every cell of the kit's libraries
 make analysis         # the hand analysis of the generator, written to doc/analysis.rst
+make fingers          # the generator's finger-level netlist, written to tests/cases/biasgen
 ```
 
 `make test` ends with the line `N passed, M failed`. A failed test that stands in
@@ -157,6 +158,22 @@ figures. To run one bench while designing:
 
 ```
 signoff sim signoff/biasgen.toml psr --corner sf_cold_low
+```
+
+Two project rows, sink_current and source_current, hold the delivered currents at tt
+to 10 uA within 3 %, because no row of the specification bounds them and a wrongly
+drawn R would pass LVS.
+
+Until the layout exists, tests/cases/biasgen/biasgen_fingers.spice stands in for its
+extraction: the schematic with every MOS instance written as one instance a finger
+and the dummies of the planned arrays added on their rails, as Magic will extract
+them. `make fingers` writes it with blocks/biasgen/fingers.tcl, and a test holds
+the committed copy to what the script writes. tests/fingers_benches.test runs every
+row bench on it at the ten locked corners through `signoff sim` and fails on any
+voided run or missing figure:
+
+```
+signoff sim signoff/biasgen.toml line -D netlist=tests/cases/biasgen/biasgen_fingers.spice
 ```
 
 doc/generator.rst describes the schematic, the benches and their figures. The layout

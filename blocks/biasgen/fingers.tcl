@@ -36,10 +36,10 @@ proc fail {message} {
     exit 1
 }
 
-# Read the schematic into cells: a dict of cell -> {ports P lines L}, where each line
-# is {kind text} and kind is comment, mos, resistor or subckt. Anything else fails.
+# Read the schematic into the cells in file order and a dict of cell -> {ports P
+# lines L}, where each line is {comment TEXT} or an instance as parse_instance gives
+# it. Anything else fails.
 proc read_schematic {path} {
-    global mos_models resistor_models
     if {![file readable $path]} {
         fail "cannot read the schematic $path"
     }

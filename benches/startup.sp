@@ -37,7 +37,8 @@ XMS4R kick4 st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 .control
 set num_threads=1
 
-* power-up from 0 V over a 30 us window, then the final operating point from its last point
+* power-up from 0 V over a 30 us window, then the final operating point from its
+* last point
 tran 5n 30u 0 10n uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]

@@ -63,6 +63,6 @@ analysis:
 		build/analysis/core_mismatch_tt.txt doc/analysis.rst
 
 # Finger-level netlist of the generator, the stand-in for its extraction that
-# tests/fingers_benches.test runs every bench on
+# tests/fingers_*.test run every bench on
 fingers:
 	tclsh blocks/biasgen/fingers.tcl blocks/biasgen/biasgen.spice tests/cases/biasgen/biasgen_fingers.spice

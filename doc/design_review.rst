@@ -296,12 +296,13 @@ planned arrays added on the rails. Three findings came back.
        its 2 us steps can follow. Operating points and sweeps keep the nodesets
        of the started state, on RS, RM, VBN, VCN, VBP, VCP and ST, the nets that
        the top cell will label.
-     - tests/fingers_benches.test runs every row bench on the finger-level
+     - tests/fingers_benches.test, fingers_mismatch.test and
+       fingers_noise_a.test and _b.test run every row bench on the finger-level
        netlist (blocks/biasgen/fingers.tcl, 530 MOS instances, 188 of them
        dummies) at the ten corners, mismatch with three samples a corner, and
-       fails on a voided run or a missing figure. finger-uic-1 takes the uic
+       fail on a voided run or a missing figure. finger-uic-1 takes the uic
        away from the line bench and sees it void at ss_cold_low, as here.
-     - covered on the finger-level netlist; the test stays until the RC
+     - covered on the finger-level netlist; the tests stay until the RC
        extraction runs the same benches in CI
    * - P2
      - signoff flattens the layout for LVS and names nets only from the top

@@ -376,12 +376,15 @@ holds the committed netlist to what the script writes, every device's fingers to
 the schematic's width and junctions, and every dummy to its rail, and shows the
 script stopping on a garbled or missing instance line.
 
-tests/fingers_benches.test runs every row bench on this netlist at the ten locked
-corners (mismatch with three samples a corner) through ``signoff sim`` with
-``-D netlist=tests/cases/biasgen/biasgen_fingers.spice``, and fails on any voided
-run or missing figure. It also runs the line bench with its uic taken away, which
-must void at ss_cold_low (doc/design_review.rst, P1). It stays in CI until the RC
-extraction of the layout runs the same benches there.
+tests/fingers_benches.test, tests/fingers_mismatch.test, tests/fingers_noise_a.test
+and tests/fingers_noise_b.test run every row bench on this netlist at the ten locked
+corners (mismatch with three samples a corner, noise at five corners a file) through
+``signoff sim`` with ``-D netlist=tests/cases/biasgen/biasgen_fingers.spice``, and
+fail on any voided run or missing figure. The benches are split so that each file
+ends inside the test runner's limit of 900 s a file on two cores, where in one file
+(commit 22f9b05, run under ``taskset -c 0,1``) they took 1,073 s. tests/fingers_benches.test also runs the line bench with its uic
+taken away, which must void at ss_cold_low (doc/design_review.rst, P1). The four
+files stay in CI until the RC extraction of the layout runs the same benches there.
 
 Every row holds on the finger-level netlist with nearly the schematic's margin.
 The table gives the worst corner of each row, from ``signoff sim

@@ -1,102 +1,40 @@
-# Every row bench on the finger-level netlist at the ten locked corners, through
-# signoff sim, as the extraction will be run: no run may void, and every run must
-# print its figures. The line bench without uic must void at ss_cold_low.
+# The six short row benches on the finger-level netlist at the ten locked corners,
+# through signoff sim, as the extraction will be run: no run may void, and every run
+# must print its figures. The line bench without uic must void at ss_cold_low. The
+# mismatch and noise benches run in fingers_mismatch.test and fingers_noise_*.test.
 
 package require tcltest 2
 namespace import tcltest::*
 configure {*}$argv
-package require fileutil
+source [file join [file dirname [file normalize [info script]]] fingers_runs.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist tests/cases/biasgen/biasgen_fingers.spice
+set root $fingers::root
 set scratch [fileutil::maketempdir -prefix swing_fingers_benches]
-set jobs [exec nproc]
+set benches {compliance rout line psr startup ripple}
+lassign [fingers::run [file join $scratch rows] $benches {} 0] status output
 
-set corners {tt ss_hot_low ss_cold_low ff_cold_high ff_hot_high ff_hot_low sf_cold_low
-             fs_hot_high ss_res_low ff_res_high}
-set samples 3
-
-# Figures each bench must print, beside the delivered currents
-set benches {
-    compliance {sink_err_pct source_err_pct}
-    rout       {sink_mohm source_mohm}
-    line       {sink_pct source_pct}
-    psr        {sink_us source_us}
-    startup    {sink_t90_us source_t90_us kick_na}
-    ripple     {sink_us source_us}
-    noise      {sink_disturb_pct source_disturb_pct}
-    mismatch   {sink_ratio_pct source_ratio_pct}
-}
-
-# Run signoff sim from the project's root, returning {status output}
-proc sim {args} {
-    set here [pwd]
-    cd $::root
-    set status [catch {exec signoff sim {*}$args 2>@1} output]
-    cd $here
-    return [list $status $output]
-}
-
-# What is wrong with one run folder: a void, a missing log or a figure that is
-# missing or no number
-proc problems {output folder bench run figures} {
-    set found {}
-    if {[regexp -line "^$bench $run: ngspice: (.*)$" $output -> message]} {
-        lappend found "$bench $run voided: $message"
+test finger-corners-1 {the corners are the locked ones, and the two noise files take each once} -body {
+    set locked {}
+    set text [fileutil::cat [file join $root signoff biasgen.limits.toml]]
+    foreach {-> name} [regexp -all -inline {\[\[corner\]\]\s*\nname = "([^"]+)"} $text] {
+        lappend locked $name
     }
-    set path [file join $::scratch $folder spec $bench $run run.log]
-    if {![file exists $path]} {
-        return [lappend found "$bench $run: no run log"]
-    }
-    set log [fileutil::cat $path]
-    foreach figure [concat isnk_ua isrc_ua $figures] {
-        if {![regexp -line "^$figure = (\\S+)$" $log -> value]} {
-            lappend found "$bench $run: no $figure"
-        } elseif {![string is double -strict $value]} {
-            lappend found "$bench $run: $figure = $value"
-        }
-    }
-    return $found
-}
+    list [expr {$locked eq [lrange $fingers::corners 0 end]}] \
+        [expr {[lsort [concat {*}$fingers::noise_halves]] eq [lsort $fingers::corners]}]
+} -result {1 1}
 
-# Row benches without mismatch at every corner, then the mismatch bench with a few
-# samples at every corner
-set row_benches [lsearch -all -inline -not -exact [dict keys $benches] mismatch]
-lassign [sim signoff/biasgen.toml {*}$row_benches --samples 0 -j $jobs \
-    --out [file join $scratch rows] -D netlist=$netlist] rows_status rows_output
-lassign [sim signoff/biasgen.toml mismatch --samples $samples --corner [join $corners ,] -j $jobs \
-    --out [file join $scratch mismatch] -D netlist=$netlist] mismatch_status mismatch_output
+test finger-sim-1 {signoff sim ends without an error on the six benches} -body {
+    set status
+} -result 0
 
-test finger-sim-1 {signoff sim ends without an error on the row benches and on mismatch} -body {
-    list $rows_status $mismatch_status
-} -result {0 0}
-
-dict for {bench figures} $benches {
+foreach bench $benches {
     test finger-$bench "the $bench bench runs void-free with every figure at the ten corners" -body {
-        set found {}
-        foreach corner $corners {
-            if {$bench eq "mismatch"} {
-                for {set sample 1} {$sample <= $samples} {incr sample} {
-                    lappend found {*}[problems $mismatch_output mismatch $bench ${corner}_sample_$sample $figures]
-                }
-            } else {
-                lappend found {*}[problems $rows_output rows $bench $corner $figures]
-            }
-        }
-        join $found \n
+        fingers::check $output [file join $scratch rows] $bench $fingers::corners 0
     } -result {}
 }
 
 test finger-runs-1 {signoff sim ran no bench at a corner that is not locked} -body {
-    set extra {}
-    foreach folder [glob -nocomplain -directory $scratch */spec/*/*] {
-        set run [file tail $folder]
-        regsub {_sample_\d+$} $run {} corner
-        if {$corner ni $corners} {
-            lappend extra $run
-        }
-    }
-    set extra
+    fingers::extra_runs [file join $scratch rows] $fingers::corners
 } -result {}
 
 # The planted bench: the line bench with its operating points back
@@ -111,13 +49,55 @@ test finger-uic-1 {the line bench without uic voids at ss_cold_low on the finger
         {[library]} \
         {cells = ["biasgen", "mirror_n", "mirror_p"]} \
         {layout = ""} \
-        "schematic = \"$netlist\"" \
+        "schematic = \"$fingers::netlist\"" \
         {[[bench]]} \
         {name = "line"} \
         "deck = \"[file join $tree benches line.sp]\""] \n]\n
-    lassign [sim $config line --corner ss_cold_low --samples 0 --out [file join $tree out]] status output
+    lassign [fingers::sim $config line --corner ss_cold_low --samples 0 --out [file join $tree out]] \
+        status output
     list [expr {$status != 0}] [regexp -line {^line ss_cold_low: ngspice: Error: .* out of range} $output]
 } -result {1 1}
+
+# The run check itself, on run folders written here: a good log passes, and a void,
+# a missing log, a missing figure and a garbled figure each fail
+proc write_log {folder run text} {
+    file mkdir [file join $folder spec rout $run]
+    fileutil::writeFile [file join $folder spec rout $run run.log] $text
+}
+set good "isnk_ua = 10.04\nisrc_ua = 10.03\nsink_mohm = 26.1\nsource_mohm = 310\n"
+
+test finger-check-1 {a run with every figure gives no problem} -body {
+    set folder [file join $scratch check1]
+    write_log $folder tt $good
+    fingers::check "" $folder rout tt 0
+} -result {}
+
+test finger-check-2 {a voided run, a missing log, a missing and a garbled figure are each reported} -body {
+    set folder [file join $scratch check2]
+    write_log $folder tt $good
+    write_log $folder ss_hot_low [string map {"sink_mohm = 26.1\n" ""} $good]
+    write_log $folder ff_hot_high [string map {"= 310" "= 3l0"} $good]
+    fingers::check "rout tt: ngspice: Error: no convergence" $folder rout \
+        {tt ss_hot_low ff_hot_high ss_cold_low} 0
+} -result {rout tt voided: Error: no convergence
+rout ss_hot_low: no sink_mohm
+rout ff_hot_high: source_mohm = 3l0
+rout ss_cold_low: no run log}
+
+test finger-check-3 {a missing sample of the mismatch bench is reported} -body {
+    set folder [file join $scratch check3]
+    file mkdir [file join $folder spec mismatch tt_sample_1]
+    fileutil::writeFile [file join $folder spec mismatch tt_sample_1 run.log] \
+        "isnk_ua = 10\nisrc_ua = 10\nsink_ratio_pct = 0.1\nsource_ratio_pct = 0.2\n"
+    fingers::check "" $folder mismatch tt 2
+} -result {mismatch tt_sample_2: no run log}
+
+test finger-check-4 {a run at a corner not asked for is reported} -body {
+    set folder [file join $scratch check4]
+    write_log $folder tt $good
+    write_log $folder tt_hot $good
+    fingers::extra_runs $folder {tt}
+} -result tt_hot
 
 file delete -force $scratch
 cleanupTests

@@ -168,9 +168,11 @@ Until the layout exists, tests/cases/biasgen/biasgen_fingers.spice stands in for
 extraction: the schematic with every MOS instance written as one instance a finger
 and the dummies of the planned arrays added on their rails, as Magic will extract
 them. `make fingers` writes it with blocks/biasgen/fingers.tcl, and a test holds
-the committed copy to what the script writes. tests/fingers_benches.test runs every
-row bench on it at the ten locked corners through `signoff sim` and fails on any
-voided run or missing figure:
+the committed copy to what the script writes. tests/fingers_benches.test,
+tests/fingers_mismatch.test and tests/fingers_noise_a.test and _b.test run every row
+bench on it at the ten locked corners through `signoff sim` and fail on any voided
+run or missing figure. The benches are split over four files so that each ends
+inside the test runner's 900 s a file on two cores:
 
 ```
 signoff sim signoff/biasgen.toml line -D netlist=tests/cases/biasgen/biasgen_fingers.spice

@@ -6,6 +6,7 @@
 package require tcltest 2
 namespace import tcltest::*
 configure {*}$argv
+package require swing
 source [file join [file dirname [file normalize [info script]]] fingers_runs.tcl]
 
 set root $fingers::root
@@ -14,11 +15,7 @@ set benches {compliance rout line psr startup ripple}
 lassign [fingers::run [file join $scratch rows] $benches {} 0] status output
 
 test finger-corners-1 {the corners are the locked ones, and the two noise files take each once} -body {
-    set locked {}
-    set text [fileutil::cat [file join $root signoff biasgen.limits.toml]]
-    foreach {-> name} [regexp -all -inline {\[\[corner\]\]\s*\nname = "([^"]+)"} $text] {
-        lappend locked $name
-    }
+    set locked [dict keys [swing::limits::corners [file join $root signoff biasgen.limits.toml]]]
     list [expr {$locked eq [lrange $fingers::corners 0 end]}] \
         [expr {[lsort [concat {*}$fingers::noise_halves]] eq [lsort $fingers::corners]}]
 } -result {1 1}

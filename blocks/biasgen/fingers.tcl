@@ -343,14 +343,13 @@ foreach {cell array devices rows rail} $plan {
 }
 set resistor_dummies 0
 foreach {cell segments rail} $resistor_plan {
-    set first [dict get $instances $cell [lindex $segments 0]]
-    lassign $first nodes model parameters
     foreach segment $segments {
         if {![dict exists $instances $cell $segment]} {
             fail "resistor array of $cell: the schematic has no instance $segment"
         }
         lappend planned $segment
     }
+    lassign [dict get $instances $cell [lindex $segments 0]] nodes model parameters
     foreach end {1 2} {
         dict lappend dummies $cell [join [list XDUM_R_$end $rail $rail [lindex $nodes 2] $model \
             l=[number [dict get $parameters l]]]]

@@ -446,11 +446,12 @@ proc swing::analysis::at_bias {table corner type geometry grid vsb what} {
 
 # Operating point of a geometry at a current in A and a source bias in V: vgs, vth,
 # vdsat, gm, gds and gmbs. Over current, voltages are interpolated in ln I and
-# conductances in ln g against ln I.
-proc swing::analysis::op {table corner type geometry current vsb} {
+# conductances in ln g against ln I. The source bias may reach past the table's
+# 0.4 V up to limit.
+proc swing::analysis::op {table corner type geometry current vsb {limit 0.6}} {
     set what "$type $geometry at $corner"
-    if {$vsb < 0 || $vsb > 0.6 + 1e-9} {
-        error "$what: a source bias of $vsb V lies outside 0 to 0.6 V"
+    if {$vsb < 0 || $vsb > $limit + 1e-9} {
+        error "$what: a source bias of $vsb V lies outside 0 to $limit V"
     }
     lassign [bracket [expr {$current * 1e6}] $what] low high t
     set a [at_bias $table $corner $type $geometry $low $vsb $what]
@@ -548,12 +549,12 @@ proc swing::analysis::lift {table corner type current vds} {
 }
 
 # V_DS of a mirror device under its cascode: x = top - V_GS(cascode at V_SB = base + x)
-proc swing::analysis::under_cascode {table corner type current top base} {
-    set hi [expr {0.6 - $base}]
-    bisect [list apply {{table corner type current top base x} {
-        set cascode [swing::analysis::op $table $corner $type cascode $current [expr {$base + $x}]]
+proc swing::analysis::under_cascode {table corner type current top base {limit 0.6}} {
+    set hi [expr {$limit - $base}]
+    bisect [list apply {{table corner type current top base limit x} {
+        set cascode [swing::analysis::op $table $corner $type cascode $current [expr {$base + $x}] $limit]
         expr {$x - ($top - [dict get $cascode vgs])}
-    }} $table $corner $type $current $top $base] 0.0 $hi "V_DS under the $type cascode at $corner"
+    }} $table $corner $type $current $top $base $limit] 0.0 $hi "V_DS under the $type cascode at $corner"
 }
 
 # Bias of the generator at a beta-multiplier current I: the nodes, the V_DS of the

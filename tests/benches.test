@@ -6,13 +6,17 @@ package require tcltest 2
 namespace import tcltest::*
 configure {*}$argv
 package require fileutil
+package require swing
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [fileutil::maketempdir -prefix swing_benches]
 
+# Post scripts of the benches that have one, as in signoff/biasgen.toml
+set posts {variants {tclsh benches/variants_window.tcl}}
+
 # Run BENCH at CORNER on copies of the schematic and the bench with PATCH applied
 # (a path under tests/, or "" for none). Returns the voided flag, the run's log and
-# the figures printed, as a dict.
+# the figures printed by the deck and its post script, as a dict.
 proc bench_run {name bench patch {corner tt}} {
     set tree [file join $::scratch $name]
     file mkdir [file join $tree blocks biasgen] [file join $tree benches]
@@ -31,6 +35,9 @@ proc bench_run {name bench patch {corner tt}} {
         {[[bench]]} \
         "name = \"$bench\"" \
         "deck = \"[file join $tree benches $bench.sp]\""] \n]\n
+    if {[dict exists $::posts $bench]} {
+        fileutil::appendToFile $config "post = \"[dict get $::posts $bench]\"\n"
+    }
 
     set here [pwd]
     cd $::root
@@ -39,6 +46,10 @@ proc bench_run {name bench patch {corner tt}} {
     set runs [file join $::root build signoff test_$name.sim.$bench]
     set log_path [file join $runs spec $bench $corner run.log]
     set log [expr {[file exists $log_path] ? [fileutil::cat $log_path] : ""}]
+    set post_path [file join $runs spec $bench $corner post.log]
+    if {[file exists $post_path]} {
+        append log [fileutil::cat $post_path]
+    }
     file delete -force $runs
 
     set figures [dict create]
@@ -81,12 +92,32 @@ test guard-3 {VCN held above VDD voids the run} -body {
 } -result {1 1}
 
 # Both outputs open, in every bench
-foreach bench {compliance rout line psr ripple startup mismatch noise} {
+foreach bench {compliance rout line psr ripple startup mismatch noise variants} {
     test guard-open-$bench "outputs that carry no current void the $bench bench" -body {
         void_says [bench_run open_$bench $bench faults/guard_open.patch] \
             "guard: an output under 1 % of nominal, a dead solution"
     } -result {1 1}
 }
+
+# The two other styles of the variants bench
+
+test variants-1 {the variants bench runs on the schematic with every figure, and says which outputs starved} -body {
+    set result [bench_run variants_clean variants ""]
+    set names [lsort [dict keys [dict get $result figures]]]
+    list [dict get $result voided] [llength $names] \
+        [expr {$names eq [lsort $swing::variants::figures]}] \
+        [regexp -all {variants: the \w+ source carries [^\n]* so it has no window} [dict get $result log]]
+} -result {0 23 1 2}
+
+test guard-style-1 {a node of the stacked cascode held below VSS voids the variants run} -body {
+    void_says [bench_run style_below variants faults/guard_style_below.patch] \
+        "guard: a node of the stacked cascode outside the rails"
+} -result {1 1}
+
+test guard-style-2 {a node of the source-follower style held above VDD voids the variants run} -body {
+    void_says [bench_run style_above variants faults/guard_style_above.patch] \
+        "guard: a node of the source-follower style outside the rails"
+} -result {1 1}
 
 # Guards of the sweeps
 

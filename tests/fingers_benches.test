@@ -1,7 +1,8 @@
 # The six short row benches on the finger-level netlist at the ten locked corners,
 # through signoff sim, as the extraction will be run: no run may void, and every run
 # must print its figures. The line bench without uic must void at ss_cold_low. The
-# mismatch and noise benches run in fingers_mismatch.test and fingers_noise_*.test.
+# mismatch, noise and variants benches run in fingers_mismatch.test,
+# fingers_noise_*.test and fingers_variants.test.
 
 package require tcltest 2
 namespace import tcltest::*
@@ -88,6 +89,20 @@ test finger-check-3 {a missing sample of the mismatch bench is reported} -body {
         "isnk_ua = 10\nisrc_ua = 10\nsink_ratio_pct = 0.1\nsource_ratio_pct = 0.2\n"
     fingers::check "" $folder mismatch tt 2
 } -result {mismatch tt_sample_2: no run log}
+
+test finger-check-5 {figures of a post script count from its log, and are missed without it} -body {
+    set folder [file join $scratch check5]
+    foreach run {tt ss_hot_low} {
+        file mkdir [file join $folder spec variants $run]
+        fileutil::writeFile [file join $folder spec variants $run run.log] \
+            "isnk_ua = 10\nisrc_ua = 10\nfollower_copy_pct = -8.5\nfollower_headroom_v = -0.88\n"
+    }
+    fileutil::writeFile [file join $folder spec variants tt post.log] \
+        "stacked_swing_v = -0.3\nfollower_swing_v = -0.16\nhighswing_swing_v = 1.43\n"
+    fingers::check "" $folder variants {tt ss_hot_low} 0
+} -result {variants ss_hot_low: no stacked_swing_v
+variants ss_hot_low: no follower_swing_v
+variants ss_hot_low: no highswing_swing_v}
 
 test finger-check-4 {a run at a corner not asked for is reported} -body {
     set folder [file join $scratch check4]

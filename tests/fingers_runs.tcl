@@ -1,10 +1,10 @@
 # Shared by the finger-level test files: the locked corners, a signoff sim run on the
 # finger-level netlist, and what is wrong with one of its run folders. The benches
-# are split over four files so that each ends well inside the runner's limit of
+# are split over five files so that each ends well inside the runner's limit of
 # 900 s a file on two cores. At commit 22f9b05, with signoff sim under taskset on two
 # cores of its own, the six short benches took 223 s, the mismatch bench 207 s and
 # the noise bench 661 s at the ten corners, so the noise bench runs five corners a
-# file.
+# file. The variants bench took 213 s with two jobs on an idle machine.
 
 package require fileutil
 
@@ -29,6 +29,8 @@ namespace eval fingers {
         ripple     {sink_us source_us}
         noise      {sink_disturb_pct source_disturb_pct}
         mismatch   {sink_ratio_pct source_ratio_pct}
+        variants   {stacked_swing_v follower_swing_v highswing_swing_v follower_copy_pct
+                    follower_headroom_v}
     }
 }
 
@@ -71,6 +73,10 @@ proc fingers::problems {output folder bench run} {
         return [lappend found "$bench $run: no run log"]
     }
     set log [fileutil::cat $path]
+    set post [file join $folder spec $bench $run post.log]
+    if {[file exists $post]} {
+        append log [fileutil::cat $post]
+    }
     foreach figure [concat isnk_ua isrc_ua [dict get $figures $bench]] {
         if {![regexp -line "^$figure = (\\S+)$" $log -> value]} {
             lappend found "$bench $run: no $figure"

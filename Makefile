@@ -12,7 +12,7 @@ SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef check-structure check-original analysis fingers clean
+.PHONY: all test lef check-structure check-original analysis variants fingers clean
 
 all: build/.cells
 
@@ -61,6 +61,17 @@ analysis:
 	bash benches/run_core.sh build/analysis > build/analysis/core.log 2>&1 || { tail -5 build/analysis/core.log; exit 1; }
 	tclsh blocks/biasgen/analysis.tcl report build/analysis/devices.table build/analysis/core_tt.txt \
 		build/analysis/core_mismatch_tt.txt doc/analysis.rst
+
+# The three-variant bench at every locked corner, then its runs file, doc/variants.rst
+# from it and the committed device table, and the plot of the sink currents
+VARIANT_RUNS := build/signoff/biasgen.sim.variants/spec/variants
+variants:
+	mkdir -p build
+	signoff sim signoff/biasgen.toml variants -j 2 > build/variants.log 2>&1 || { tail -5 build/variants.log; exit 1; }
+	tclsh blocks/biasgen/analysis.tcl runs $(VARIANT_RUNS) tests/cases/analysis/variants.txt
+	tclsh blocks/biasgen/analysis.tcl variants tests/cases/analysis/devices.table \
+		tests/cases/analysis/variants.txt variants_sink.png doc/variants.rst
+	gnuplot -e "runs='$(VARIANT_RUNS)'" -e "out='doc/variants_sink.png'" benches/variants_plot.gp
 
 # Finger-level netlist of the generator, the stand-in for its extraction that
 # tests/fingers_*.test run every bench on

@@ -1,5 +1,7 @@
 # Hand analysis of the generator: `table LOGDIR OUT` collects the device table from the
 # devices bench's run logs, `report TABLE CORE MISMATCH OUT` writes doc/analysis.rst.
+# `runs LOGDIR OUT` collects the variants bench's figures, and `variants TABLE RUNS
+# PLOT OUT` writes doc/variants.rst.
 
 package require swing
 
@@ -56,8 +58,36 @@ switch -- $command {
         close $channel
         puts "analysis: $out written"
     }
+    runs {
+        if {[llength $argv] != 3} {
+            puts stderr "usage: tclsh blocks/biasgen/analysis.tcl runs LOGDIR OUT"
+            exit 2
+        }
+        lassign $argv - logdir out
+        set header [list \
+            "signoff sim signoff/biasgen.toml variants ([tool_version signoff --version], [tool_version ngspice -v]), at commit [commit $root]" \
+            "Figures of the variants bench at every locked corner, written by make variants; do not edit"]
+        swing::variants::collect $logdir [dict keys [swing::limits::corners $limits]] $out $header
+        puts "analysis: variants runs written to $out"
+    }
+    variants {
+        if {[llength $argv] != 5} {
+            puts stderr "usage: tclsh blocks/biasgen/analysis.tcl variants TABLE RUNS PLOT OUT"
+            exit 2
+        }
+        lassign $argv - path runs plot out
+        set corners [swing::limits::corners $limits]
+        set table [swing::analysis::read_table $path]
+        swing::analysis::check_corners $table $corners
+        set text [swing::variants::report $table $corners [swing::analysis::sizes $cells] \
+            [swing::variants::read_runs $runs [dict keys $corners]] "make variants" $plot]
+        set channel [open $out w]
+        puts $channel $text
+        close $channel
+        puts "analysis: $out written"
+    }
     default {
-        puts stderr "usage: tclsh blocks/biasgen/analysis.tcl table|report ..."
+        puts stderr "usage: tclsh blocks/biasgen/analysis.tcl table|report|runs|variants ..."
         exit 2
     }
 }

@@ -384,7 +384,8 @@ fail on any voided run or missing figure. The benches are split so that each fil
 ends inside the test runner's limit of 900 s a file on two cores, where in one file
 (commit 22f9b05, run under ``taskset -c 0,1``) they took 1,073 s.
 tests/fingers_benches.test also runs the line bench with its uic taken away, which
-must void at ss_cold_low (doc/design_review.rst, P1). The four files stay in CI
+must void at ss_cold_low (doc/design_review.rst, P1). tests/fingers_variants.test
+runs the three-variant bench (doc/variants.rst) there too. The five files stay in CI
 until the RC extraction of the layout runs the same benches there.
 
 Every row holds on the finger-level netlist with nearly the schematic's margin.

@@ -17,6 +17,7 @@ make test             # runs the tests and signoff on every configuration in sig
 make check-structure  # guard rings, dummy rows and end dummies of every built cell
 make check-original   # the guard rings against every cell of the kit's libraries
 make analysis         # the hand analysis of the generator, written to doc/analysis.rst
+make variants         # the three-variant bench at the ten corners, written to doc/variants.rst
 make fingers          # the generator's finger-level netlist, written to tests/cases/biasgen
 ```
 
@@ -24,7 +25,8 @@ make fingers          # the generator's finger-level netlist, written to tests/c
 tests/misses.txt is a listed miss: it is counted and printed, but does not fail the run.
 
 The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, tclsh with tcllib,
-valgrind, patch, and `signoff`, the project's sign-off. Each `signoff run` prints its
+valgrind, patch, and `signoff`, the project's sign-off. `make variants` also needs
+gnuplot, for its plot; the build and the tests do not. Each `signoff run` prints its
 verdict on its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in signoff/pending with its reason; such
 a configuration is not signed off. signoff/pending is the list of what is not built or
@@ -169,14 +171,26 @@ extraction: the schematic with every MOS instance written as one instance a fing
 and the dummies of the planned arrays added on their rails, as Magic will extract
 them. `make fingers` writes it with blocks/biasgen/fingers.tcl, and a test holds
 the committed copy to what the script writes. tests/fingers_benches.test,
-tests/fingers_mismatch.test and tests/fingers_noise_a.test and _b.test run every row
-bench on it at the ten locked corners through `signoff sim` and fail on any voided
-run or missing figure. The benches are split over four files so that each ends
-inside the test runner's 900 s a file on two cores:
+tests/fingers_mismatch.test, tests/fingers_noise_a.test and _b.test and
+tests/fingers_variants.test run every bench of the rows and the three-variant bench on
+it at the ten locked corners through `signoff sim` and fail on any voided run or
+missing figure. The benches are split over five files so that each ends inside the
+test runner's 900 s a file on two cores:
 
 ```
 signoff sim signoff/biasgen.toml line -D netlist=tests/cases/biasgen/biasgen_fingers.spice
 ```
+
+The three-variant bench (benches/variants.sp) builds the two bias styles of the
+notes, the stacked cascode and the source-follower level shift, beside the generator
+on its own devices and fed copies of its outputs, and prints each style's output
+window, swing, copy error and bias headroom. A post script
+(benches/variants_window.tcl) takes the windows from the sweeps that the deck writes.
+No row judges these figures; `signoff run` prints them at the ten corners, and
+tests/fingers_variants.test runs the bench on the finger-level netlist. `make
+variants` runs it, collects its figures into tests/cases/analysis/variants.txt and
+writes doc/variants.rst, where they stand beside hand figures from the device table,
+with a plot of the sink currents.
 
 doc/generator.rst describes the schematic, the benches and their figures. The layout
 is not drawn yet, so every row stands in signoff/pending as met on the schematic.
@@ -185,11 +199,11 @@ is not drawn yet, so every row stands in signoff/pending as met on the schematic
 
 | Folder | Contents |
 |---|---|
-| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, resistor arrays and decaps, structure check, limits reader, hand analysis and its report |
+| swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, resistor arrays and decaps, structure check, limits reader, hand analysis and its report, and the three bias styles' windows, hand figures and report |
 | cells/ | the primitive grid, one line a cell, the build script, the structure check's runner and the original check of the rings |
 | blocks/biasgen/ | the generator's schematic, its device geometries and the runner of its hand analysis |
-| benches/ | ngspice decks, the generator's benches among them, and the script that runs the core benches |
+| benches/ | ngspice decks, the generator's benches among them, the script that runs the core benches, and the variants bench's post script and plot script |
 | lef/ | committed LEF, renewed with `make lef` |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | design review, primitive report, LEF memory report, matching report, hand analysis, generator |
+| doc/ | design review, primitive report, LEF memory report, matching report, hand analysis, generator, three bias styles |
 | tests/ | tcltest files, tests/cases (our inputs), tests/faults (planted bugs, the bench guards' cases among them) |

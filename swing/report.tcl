@@ -50,15 +50,13 @@ proc swing::report::v {volts} {
     format %.3f $volts
 }
 
-# Results of a comparison run: its first comment line names the run, then `name =
-# number` lines; a name may repeat (one line a sample)
-proc swing::report::read_results {path} {
-    set lines [split [swing::read_text $path results] \n]
-
+# A file of a run's figures: the text of its first comment line, which names the run,
+# and its other lines that are neither blank nor comments, each as {number line}
+proc swing::report::run_lines {path what} {
     set run ""
-    set figures [dict create]
+    set lines {}
     set number 0
-    foreach line $lines {
+    foreach line [split [swing::read_text $path $what] \n] {
         incr number
         set line [string trim $line]
         if {$line eq ""} {
@@ -70,13 +68,25 @@ proc swing::report::read_results {path} {
             }
             continue
         }
+        lappend lines [list $number $line]
+    }
+    if {$run eq ""} {
+        error "$what: $path does not name its run on its first line"
+    }
+    list $run $lines
+}
+
+# Results of a comparison run: its first comment line names the run, then `name =
+# number` lines; a name may repeat (one line a sample)
+proc swing::report::read_results {path} {
+    lassign [run_lines $path results] run lines
+    set figures [dict create]
+    foreach item $lines {
+        lassign $item number line
         if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
             error "$path:$number: cannot read the line '$line'"
         }
         dict lappend figures $name [swing::analysis::number $value "$path:$number"]
-    }
-    if {$run eq ""} {
-        error "results: $path does not name its run on its first line"
     }
     if {![dict size $figures]} {
         error "results: $path holds no figure"

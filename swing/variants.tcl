@@ -209,21 +209,10 @@ proc swing::variants::collect {folder corners out header} {
 # figure exactly once at every corner given
 proc swing::variants::read_runs {path corners} {
     variable figures
-    set run ""
+    lassign [swing::report::run_lines $path runs] run lines
     set result [dict create]
-    set number 0
-    foreach line [split [swing::read_text $path runs] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "#"} {
-            if {$run eq ""} {
-                set run [string trim [string range $line 1 end]]
-            }
-            continue
-        }
+    foreach item $lines {
+        lassign $item number line
         if {![regexp {^(\w+) (\w+) = (\S+)$} $line -> corner name value]} {
             error "$path:$number: cannot read the line '$line'"
         }
@@ -237,9 +226,6 @@ proc swing::variants::read_runs {path corners} {
             error "$path:$number: $corner $name is given twice"
         }
         dict set result $corner $name [swing::analysis::number $value "$path:$number"]
-    }
-    if {$run eq ""} {
-        error "runs: $path does not name its run on its first line"
     }
     foreach corner $corners {
         foreach name $figures {

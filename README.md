@@ -186,8 +186,10 @@ notes, the stacked cascode and the source-follower level shift, beside the gener
 on its own devices and fed copies of its outputs, and prints each style's output
 window, swing, copy error and bias headroom. A post script
 (benches/variants_window.tcl) takes the windows from the sweeps that the deck writes.
-No row judges these figures; `signoff run` prints them at the ten corners, and
-tests/fingers_variants.test runs the bench on the finger-level netlist. `make
+No row judges these figures. signoff runs only the benches that a row uses, so
+signoff/biasgen.toml gives each figure a stretch row without a limit, and `signoff run`
+prints it at the ten corners. tests/fingers_variants.test runs the bench on the
+finger-level netlist. `make
 variants` runs it, collects its figures into tests/cases/analysis/variants.txt and
 writes doc/variants.rst, where they stand beside hand figures from the device table,
 with a plot of the sink currents.

@@ -5,8 +5,6 @@
 # doc/variants.rst.
 
 namespace eval swing::variants {
-    variable styles {stacked follower highswing}
-
     # Source bias the stacks reach. The table's points end at 0.4 V; past that V_GS
     # and V_T follow the body-effect fit and the other figures the last segment.
     variable reach 2.0

@@ -26,6 +26,25 @@ proc commit {root} {
     return $text
 }
 
+# The versions of the tools behind a run, for the line that names it
+proc versions {} {
+    return "[tool_version signoff --version], [tool_version ngspice -v]"
+}
+
+# The device table at path, which must hold every locked corner at its supply and temperature
+proc checked_table {path corners} {
+    set table [swing::analysis::read_table $path]
+    swing::analysis::check_corners $table $corners
+    return $table
+}
+
+proc write_doc {out text} {
+    set channel [open $out w]
+    puts $channel $text
+    close $channel
+    puts "analysis: $out written"
+}
+
 lassign $argv command
 switch -- $command {
     table {
@@ -37,7 +56,7 @@ switch -- $command {
         set models [file join $env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
         set header [list \
             "# Device table of the bias generator, written by make analysis (blocks/biasgen/analysis.tcl table); do not edit" \
-            "run signoff sim signoff/biasgen.toml devices ([tool_version signoff --version], [tool_version ngspice -v])" \
+            "run signoff sim signoff/biasgen.toml devices ([versions])" \
             "commit [commit $root]"]
         swing::analysis::collect $logdir [swing::limits::corners $limits] $out $header $models
         puts "analysis: device table written to $out"
@@ -49,14 +68,9 @@ switch -- $command {
         }
         lassign $argv - path core mismatch out
         set corners [swing::limits::corners $limits]
-        set table [swing::analysis::read_table $path]
-        swing::analysis::check_corners $table $corners
-        set text [swing::report::analysis $table $corners [swing::analysis::sizes $cells] \
+        set table [checked_table $path $corners]
+        write_doc $out [swing::report::analysis $table $corners [swing::analysis::sizes $cells] \
             [swing::report::read_results $core] [swing::report::read_results $mismatch] "make analysis"]
-        set channel [open $out w]
-        puts $channel $text
-        close $channel
-        puts "analysis: $out written"
     }
     runs {
         if {[llength $argv] != 3} {
@@ -65,7 +79,7 @@ switch -- $command {
         }
         lassign $argv - logdir out
         set header [list \
-            "signoff sim signoff/biasgen.toml variants ([tool_version signoff --version], [tool_version ngspice -v]), at commit [commit $root]" \
+            "signoff sim signoff/biasgen.toml variants ([versions]), at commit [commit $root]" \
             "Figures of the variants bench at every locked corner, written by make variants; do not edit"]
         swing::variants::collect $logdir [dict keys [swing::limits::corners $limits]] $out $header
         puts "analysis: variants runs written to $out"
@@ -77,14 +91,9 @@ switch -- $command {
         }
         lassign $argv - path runs plot out
         set corners [swing::limits::corners $limits]
-        set table [swing::analysis::read_table $path]
-        swing::analysis::check_corners $table $corners
-        set text [swing::variants::report $table $corners [swing::analysis::sizes $cells] \
+        set table [checked_table $path $corners]
+        write_doc $out [swing::variants::report $table $corners [swing::analysis::sizes $cells] \
             [swing::variants::read_runs $runs [dict keys $corners]] "make variants" $plot]
-        set channel [open $out w]
-        puts $channel $text
-        close $channel
-        puts "analysis: $out written"
     }
     default {
         puts stderr "usage: tclsh blocks/biasgen/analysis.tcl table|report|runs|variants ..."

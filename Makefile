@@ -12,7 +12,7 @@ SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef check-structure check-original analysis variants fingers clean
+.PHONY: all test lef check-structure check-original check-lef-box analysis variants fingers clean
 
 all: build/.cells
 
@@ -44,6 +44,10 @@ build/.gds: build/.cells cells/gds.tcl
 
 check-original: build/.gds
 	$(PYTHON_EXE) cells/original.py $(PDK_ROOT)/sky130A $(RINGS:%=build/gds/%.gds)
+
+# The committed LEF of every built cell against the box of its GDS
+check-lef-box: build/.gds
+	$(PYTHON_EXE) cells/lef_box.py lef build/gds $(CELLS)
 
 test: all build/.gds
 	tclsh tests/run.tcl

@@ -144,7 +144,14 @@ proc swing::trunk {x buses} {
     foreach bus $buses {
         lassign $bus a b c d
         set yc [expr {($b + $d) / 2}]
-        lappend shapes [list via1 $x [expr {$yc - $via / 2}] [expr {$x + $via}] [expr {$yc + $via / 2}]]
+        set y0 [expr {$yc - $via / 2}]
+        set y1 [expr {$yc + $via / 2}]
+        lappend shapes [list via1 $x $y0 [expr {$x + $via}] $y1]
+
+        # A bus of one gate pad is narrower than via.5a needs on either side, so
+        # every via gets metal 1 of its own that reaches that far left and right
+        set wider [expr {[rulenm via.5a] - [rulenm via.4a]}]
+        lappend shapes [list m1 [expr {$x - $wider}] $y0 [expr {$x + $via + $wider}] $y1]
         lappend ys $yc
     }
     set extend [expr {$via / 2 + [rulenm m2.5] - [rulenm m2.4]}]

@@ -210,7 +210,7 @@ proc swing::plan_mos_decap {cell args} {
     set gate [expr {$nf * $finger_w * $l}]
     set nominal [expr {[cox $type] * $gate}]
     set bbox [bbox_of $shapes]
-    lassign $bbox bx0 by0 bx1 by1
+    lassign [footprint $shapes] bx0 by0 bx1 by1
     set fraction [expr {$gate / (($bx1 - $bx0) * ($by1 - $by0) / 1e6)}]
     set model [device $type model]
     return [dict create cell $cell type $type l $l w $finger_w \

@@ -99,6 +99,17 @@ proc swing::draw {plan dir} {
         }
     }
 
+    # The abutment box, which lef write gives as SIZE, is the box of the GDS, because
+    # Magic's GDS grows implants past the drawn shapes
+    set unit [internal_nm]
+    lassign [footprint $shapes] x0 y0 x1 y1
+    set fixed [list [expr {-((-$x0) / $unit)}] [expr {-((-$y0) / $unit)}] \
+        [expr {($x1 + $unit - 1) / $unit}] [expr {($y1 + $unit - 1) / $unit}]]
+    property FIXED_BBOX $fixed
+    if {[property FIXED_BBOX] ne $fixed} {
+        error "$cell: Magic holds the abutment box as [property FIXED_BBOX], not $fixed"
+    }
+
     select top cell
     # save with a path renames the cell, so save from inside the folder
     set here [pwd]

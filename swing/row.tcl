@@ -294,3 +294,28 @@ proc swing::rects_bbox {rects} {
 proc swing::bbox_of {shapes} {
     return [rects_bbox [lmap shape $shapes {lrange $shape 1 4}]]
 }
+
+# Box of the GDS that Magic writes from the shapes. Magic adds the n+ and p+ implants
+# around diffusion and tap, and the resistor implant around an xhigh_po body and its
+# heads, grown to at least rpm.1a across. The resistor's share is taken shape by shape
+# from each one's shorter side, which never gives less than Magic draws.
+proc swing::footprint {shapes} {
+    if {![llength $shapes]} {
+        error "swing: a footprint of no shapes"
+    }
+    set implant [dict create ndiff nsd.5a nsd nsd.5a pdiff psd.5a psd psd.5a]
+    set rects {}
+    foreach shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        set rect [list $x0 $y0 $x1 $y1]
+        if {[dict exists $implant $layer]} {
+            set rect [grow $rect [rulenm [dict get $implant $layer]]]
+        } elseif {$layer in {xres xpc}} {
+            set across [expr {min($x1 - $x0, $y1 - $y0)}]
+            set by [expr {max([rulenm rpm.3], ([rulenm rpm.1a] - $across + 1) / 2)}]
+            set rect [grow $rect [expr {(($by + 4) / 5) * 5}]]
+        }
+        lappend rects $rect
+    }
+    return [rects_bbox $rects]
+}

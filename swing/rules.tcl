@@ -63,6 +63,11 @@ namespace eval swing {
         capm.3          0.14
         capm.4          0.14
         via3.4          0.06
+
+        nsd.5a          0.125
+        psd.5a          0.125
+        rpm.1a          1.27
+        rpm.3           0.2
     }
 
     # Device limits from the kit's model bins, with their drawn layers in Magic

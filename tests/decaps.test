@@ -8,7 +8,7 @@ package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set grid [swing::read_grid [file join $root cells primitives.txt]]
-set decaps {mosdecap_n_w500_l10 mosdecap_p_w500_l10 mosdecap_n_w20_l2 mosdecap_p_w20_l2}
+set decaps {mosdecap_n_w500_l10 mosdecap_p_w500_l10 mosdecap_n_w20_l2 mosdecap_p_w20_l2 mosdecap_n_w10_l2 mosdecap_p_w10_l2}
 
 # Figures of a run log as cell -> name -> value. A line that is a cell's name opens
 # that cell's figures; a figure before any cell, a figure given twice, or a value that
@@ -122,7 +122,7 @@ test deck_nominals-garbled {} -setup {
 test deck-nominals-are-the-procs {} -body {
     set deck [deck_nominals [file join $root benches decaps.sp]]
     set off {}
-    foreach {name cell} {cn500 mosdecap_n_w500_l10 cp500 mosdecap_p_w500_l10 cn20 mosdecap_n_w20_l2 cp20 mosdecap_p_w20_l2} {
+    foreach {name cell} {cn500 mosdecap_n_w500_l10 cp500 mosdecap_p_w500_l10 cn20 mosdecap_n_w20_l2 cp20 mosdecap_p_w20_l2 cn10 mosdecap_n_w10_l2 cp10 mosdecap_p_w10_l2} {
         set nominal [dict get [plan_of $cell] nominal]
         if {![dict exists $deck $name] || abs([dict get $deck $name] / $nominal - 1) > 1e-4} {
             lappend off $name
@@ -144,7 +144,7 @@ test gate-fraction-against-lef {} -body {
         lappend result $cell [expr {abs($fraction / [dict get $plan gate_fraction] - 1) < 0.01}]
     }
     set result
-} -result {mosdecap_n_w500_l10 1 mosdecap_p_w500_l10 1 mosdecap_n_w20_l2 1 mosdecap_p_w20_l2 1}
+} -result {mosdecap_n_w500_l10 1 mosdecap_p_w500_l10 1 mosdecap_n_w20_l2 1 mosdecap_p_w20_l2 1 mosdecap_n_w10_l2 1 mosdecap_p_w10_l2 1}
 
 # One run of the bench at tt on the extracted cells
 set log [file join $root build signoff primitives.sim.decaps spec decaps tt run.log]
@@ -171,7 +171,7 @@ test decaps-against-cox {} -body {
         lappend result $cell [expr {$ratio > 0.7 && $ratio < 0.9}]
     }
     set result
-} -result {mosdecap_n_w500_l10 1 mosdecap_p_w500_l10 1 mosdecap_n_w20_l2 1 mosdecap_p_w20_l2 1}
+} -result {mosdecap_n_w500_l10 1 mosdecap_p_w500_l10 1 mosdecap_n_w20_l2 1 mosdecap_p_w20_l2 1 mosdecap_n_w10_l2 1 mosdecap_p_w10_l2 1}
 
 # Extraction adds wiring, never takes gate away
 test decaps-against-model {} -body {
@@ -182,7 +182,7 @@ test decaps-against-model {} -body {
         lappend result $cell [expr {$over > 0 && $over < 5}]
     }
     set result
-} -result {mosdecap_n_w500_l10 1 mosdecap_p_w500_l10 1 mosdecap_n_w20_l2 1 mosdecap_p_w20_l2 1}
+} -result {mosdecap_n_w500_l10 1 mosdecap_p_w500_l10 1 mosdecap_n_w20_l2 1 mosdecap_p_w20_l2 1 mosdecap_n_w10_l2 1 mosdecap_p_w10_l2 1}
 
 # The cells' twenty fingers of 25 um give the capacitance of the generator's ten of 50 um
 test decaps-against-generator {} -body {

@@ -414,7 +414,7 @@ test device-mos_t-bbox-of-shapes {} -body {
 foreach type {n p} {
     test device-mos_t-gate-fraction-$type {} -body {
         set plan [generator_decap $type]
-        lassign [dict get $plan bbox] x0 y0 x1 y1
+        lassign [swing::footprint [dict get $plan shapes]] x0 y0 x1 y1
         set area [expr {($x1 - $x0) * ($y1 - $y0) / 1e6}]
         set fraction [dict get $plan gate_fraction]
         list [near $fraction [expr {[dict get $plan gate_area] / $area}] 1e-9] \
@@ -479,7 +479,7 @@ foreach entry $grid {
 
 test device-grid-cells {} -body {
     lmap entry $devices {lindex $entry 0}
-} -result {row_p_f1_l20_w0p5 row_n_f1_l0p5_w4 row_n_f1_l4_w2 row_n_f2_l0p5 row_p_f2_l0p5 mosdecap_n_w500_l10 mosdecap_p_w500_l10 mosdecap_n_w20_l2 mosdecap_p_w20_l2}
+} -result {row_p_f1_l20_w0p5 row_n_f1_l0p5_w4 row_n_f1_l4_w2 row_n_f2_l0p5 row_p_f2_l0p5 mosdecap_n_w500_l10 mosdecap_p_w500_l10 mosdecap_n_w20_l2 mosdecap_p_w20_l2 mosdecap_n_w10_l2 mosdecap_p_w10_l2}
 
 foreach entry $devices {
     lassign $entry cell primitive parameters

@@ -292,7 +292,11 @@ test row-ring-removed {} -body {
     findings row_ring_removed row_n_f1_l0p5_w4 $erase_ring
 } -result {{row_n_f1_l0p5_w4: no p-tap ring around the devices}}
 
-# The grid gives this row no ring, so even without its taps it has no finding
+# The grid gives this row no ring, so even without its taps it has no finding. The
+# structure check needs no tap rule of its own: a copy of row_n_f2_l0p5 with every
+# psubdiff and psubdiffcont rectangle erased fails `signoff run --only drc,lvs` on
+# LU.2 (Magic, 5 markers) and on LVS (port B lacks the nfet body, whose net is
+# untied_substrate), as a scratch run at issue 34 showed.
 test row-without-ring {} -body {
     findings row_without_ring row_n_f2_l0p5 $erase_taps
 } -result {}
@@ -325,31 +329,66 @@ test mos-decap-of-no-type {} -body {
 # orders, under the kit's magicrc and in a session whose unit starts at 10 nm. The big
 # rings are asked for the other rail, so that only a query landing on the ring itself
 # gives the finding.
+#
+# Every built cell is saved in 5 nm, since its fixed box reaches the implants 125 nm
+# past the drawn shapes. The copies of these cases are saved again by Magic with the
+# fixed box taken off, so that a cell drawn wholly on 10 nm, as the big rings are, is
+# saved in 10 nm.
 
 set small_ring [entry ring_p]
 set big_ring_wrong {ring_p_big guard_ring {kind ptap net VDD width 58.405 height 25.570}}
 set big_ring_n_wrong {ring_n_big guard_ring {kind ntap net VSS width 58.405 height 25.570}}
 set wrong_rails {{ring_p_big: the p-tap ring is on VSS, not on VDD} {ring_n_big: the n-well ring is on VDD, not on VSS}}
 
+# Copies of CELLS as copies gives them, each loaded and saved again by Magic without
+# its FIXED_BBOX property
+proc unboxed {case cells} {
+    global magicrc scratch
+    set dir [copies $case $cells]
+    set script [string map [list @DIR@ [list $dir] @CELLS@ [list $cells]] {
+foreach cell @CELLS@ {
+    load [file join @DIR@ $cell] -silent
+    property FIXED_BBOX {}
+    save [file join @DIR@ $cell]
+}
+puts unboxed
+exit 0
+}]
+    set path [file join $scratch $case unbox.tcl]
+    fileutil::writeFile $path $script
+    set output [exec timeout 600 magic -dnull -noconsole -rcfile $magicrc $path << {} 2>@1]
+    if {![regexp -line {^unboxed$} $output]} {
+        error "the copies of $case were not saved again:\n$output"
+    }
+    return $dir
+}
+
+test built-scales {} -body {
+    lmap cell {ring_p ring_p_big} {
+        regexp -line {^magscale 1 2$} [fileutil::cat [file join $built $cell.mag]]
+    }
+} -result {1 1}
+
 test saved-scales {} -body {
-    set dir [copies scales {ring_p ring_p_big}]
+    set dir [unboxed scales {ring_p ring_p_big}]
     list [regexp -line {^magscale 1 2$} [fileutil::cat [file join $dir ring_p.mag]]] \
-        [regexp -line {^magscale} [fileutil::cat [file join $dir ring_p_big.mag]]]
-} -result {1 0}
+        [regexp -line {^magscale} [fileutil::cat [file join $dir ring_p_big.mag]]] \
+        [regexp {FIXED_BBOX} [fileutil::cat [file join $dir ring_p_big.mag]]]
+} -result {1 0 0}
 
 foreach {rc name} [list $magicrc kit_rc $plain_rc plain] {
     test big-ring-after-small-$name {} -body {
-        set dir [copies small_first_$name {ring_p ring_p_big ring_n_big}]
+        set dir [unboxed small_first_$name {ring_p ring_p_big ring_n_big}]
         session small_first_$name $dir [list $small_ring $big_ring_wrong $big_ring_n_wrong] {} $rc
     } -result $wrong_rails
 
     test big-ring-before-small-$name {} -body {
-        set dir [copies big_first_$name {ring_p ring_p_big ring_n_big}]
+        set dir [unboxed big_first_$name {ring_p ring_p_big ring_n_big}]
         session big_first_$name $dir [list $big_ring_wrong $big_ring_n_wrong $small_ring] {} $rc
     } -result $wrong_rails
 
     test big-rings-on-their-rails-$name {} -body {
-        set dir [copies right_rails_$name {ring_p ring_p_big ring_n_big}]
+        set dir [unboxed right_rails_$name {ring_p ring_p_big ring_n_big}]
         session right_rails_$name $dir [list [entry ring_p_big] [entry ring_n_big] $small_ring] {} $rc
     } -result {}
 }

@@ -5,8 +5,8 @@ The generator is a wide-swing constant-gm beta multiplier (K = 4) whose mirrors
 copy 10 uA into one n-sink and one p-source output. Its cascode gates sit at
 V_T + 2V_ov, set by diodes at a quarter of the unit W/L, as in the "High-Swing
 Current Mirrors" lecture notes (textbook section 4.2.5.2). A design review of the
-plan found R1 to R9 below, later reviews L1 to L5 and P1 to P3, and every finding
-must end up covered by a test or a run in the project.
+plan found R1 to R9 below, later reviews L1 to L5, P1 to P3 and V7, and every
+finding must end up covered by a test or a run in the project.
 
 Built so far are the primitive library (the swing package, the grid in
 cells/primitives.txt and signoff/primitives.toml), the hand analysis of the
@@ -335,6 +335,44 @@ startup bench's 5 ns steps start the same circuit in 1.2 us. The ramp now powers
 up over 400 us, where the injectors start the generator as in the startup bench's
 slow start, and line-fault-1 in tests/benches.test holds the line figure at
 ss_res_low with the fault planted.
+
+Findings of the review of the views plan
+----------------------------------------
+
+The "Design review of the generator plan" (Review of the views and the tree
+repair) numbers V1 to V9 the faults it found in the plan of the generator's views
+(LEF, behavioural model, datasheet, schematic symbol). Only V7 concerns what is
+built today, the primitives' LEF, so it was taken at once. The rest wait for the
+views step and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 32 8 25 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Status
+   * - V7
+     - Every LEF's SIZE was the .mag box, while the GDS that Magic writes grows
+       psdm 0.125 um past it on p-tap edges: mirror_n_1_4's GDS box is (-2.045,
+       -2.095, 53.695, 29.885) um and its LEF box was (-1.92, -1.97, 53.57,
+       29.76), and res_xp_4s showed the same. A cell placed by its LEF puts its
+       implant over its neighbour's, and signoff's lef check, which looks for gates
+       and wires outside SIZE, passed.
+     - serious
+     - ``swing::draw`` sets each cell's FIXED_BBOX to the footprint of its plan,
+       the drawn box grown by the implants that Magic adds, and Magic's
+       ``lef write`` gives that box as SIZE and ORIGIN. The committed LEF was
+       renewed: 22 cells grew, mirror_n_1_4's LEF box is now its GDS box, and
+       every grid cell's LEF box equals its GDS box (doc/primitives.rst,
+       Abstracts).
+     - tests/lef_box.test and ``make check-lef-box``: every grid cell's LEF
+       against the box of its GDS, a LEF 5 nm short on any side must fail, and
+       a missing or garbled LEF or GDS fails.
+     - covered on the primitives; biasgen's LEF comes with its layout
 
 Cases of the second review
 --------------------------

@@ -63,6 +63,25 @@ a missing log and a wrapper log alone. The planted fault restores ``-hide`` in a
 of the package, and the test requires the check to report valgrind's errors on it.
 The whole file takes about 22 s on this machine.
 
+A cell held by another session
+------------------------------
+
+Magic locks every .mag file that it loads. A session that finds a file locked by
+another process opens it read-only (``is already locked by pid N.  Opening
+read-only.``), and ``lef write`` writes the LEF header (VERSION 5.7 to BUSBITCHARS)
+only for the edit root, which a read-only cell is not. The LEF is otherwise whole.
+Three memory checks run at once on the same build/mag, each under valgrind for
+minutes, wrote such LEF files for 33, 9 and 42 of the 43 cells of commit 4798788,
+and the memory test's comparison with build/lef failed. Turning the locks off with
+``locking disable`` before the load avoids the read-only copy, but valgrind then
+reports 90 errors from 2 contexts in ``dbReadOpen`` (DBio.c lines 1609 and 1619,
+reached from ``load``), all "Conditional jump or move depends on uninitialised
+value(s)". So ``swing::write_lef`` keeps the locks, and when Magic's LEF has no
+header it deletes the file and stops with a message that names the cell.
+tests/lef_memory.test holds ring_p in a second Magic session and requires the writer
+to stop, and to write the whole LEF once that session has ended. ``make test`` runs
+one test file at a time, so its own sessions never overlap.
+
 Runs
 ----
 

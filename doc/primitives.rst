@@ -33,19 +33,19 @@ benches stand in because the cells hold no logic.
      - Area (um2)
    * - pair_n_f2_l0p5
      - ABBA nfet pair, 2 fingers of 4 um a device, L 0.5
-     - 4.97 x 7.08
+     - 5.22 x 7.21
      - 37.6
    * - pair_n_f2_l4
      - ABBA nfet pair, 2 fingers of 4 um a device, L 4
-     - 25.97 x 7.08
+     - 26.22 x 7.21
      - 188.9
    * - pair_n_f4_l0p5
      - ABBA nfet pair, 4 fingers a device, L 0.5
-     - 8.09 x 7.08
+     - 8.34 x 7.21
      - 60.1
    * - pair_n_f4_l4
      - ABBA nfet pair, 4 fingers a device, L 4
-     - 43.09 x 7.08
+     - 43.34 x 7.21
      - 312.3
    * - pair_p_f2_l0p5
      - ABBA pfet pair, 2 fingers a device, L 0.5
@@ -65,7 +65,7 @@ benches stand in because the cells hold no logic.
      - 315.4
    * - pair_n_f4_l0p5_abab
      - ABAB nfet pair, 4 fingers a device, L 0.5
-     - 8.09 x 7.08
+     - 8.34 x 7.21
      - 60.1
    * - pair_p_f4_l4_abab
      - ABAB pfet pair, 4 fingers a device, L 4
@@ -73,7 +73,7 @@ benches stand in because the cells hold no logic.
      - 315.4
    * - pair_n_f2_l0p15_w0p42
      - ABBA nfet pair at the smallest size, 2 fingers of 0.42 um a device, L 0.15
-     - 4.12 x 3.5
+     - 4.37 x 3.62
      - 15.8
    * - pair_p_f2_l0p35_w0p42
      - ABBA pfet pair at the smallest size, 2 fingers of 0.42 um a device, L 0.35
@@ -81,11 +81,11 @@ benches stand in because the cells hold no logic.
      - 17.2
    * - stack_n_unit
      - nfet W 32 L 4 (8 fingers) under a cascode of twice its W/L
-     - 111.57 x 7.08
+     - 111.82 x 7.21
      - 805.7
    * - stack_n_quarter
      - nfet W 8 L 4 (2 fingers) under a cascode of twice its W/L
-     - 34.53 x 7.08
+     - 34.78 x 7.21
      - 250.6
    * - stack_p_unit
      - pfet W 64 L 4 (16 fingers) under a cascode of twice its W/L
@@ -97,15 +97,15 @@ benches stand in because the cells hold no logic.
      - 439.7
    * - mirror_n_1_1
      - 1:1 nfet array, 8 fingers of 4 um at L 4 a device, 2 rows, p-tap ring
-     - 46.85 x 31.73
+     - 47.1 x 31.98
      - 1506.3
    * - mirror_n_1_4
      - 1:4 nfet array, 4 fingers of 4 um at L 4 for each part, 2 rows, p-tap ring
-     - 55.49 x 31.73
+     - 55.74 x 31.98
      - 1782.6
    * - mirror_n_1_1_4_1
      - 1:1:4:1 nfet array, 4 fingers for each part, 2 rows, p-tap ring
-     - 72.77 x 34.97
+     - 73.02 x 35.22
      - 2571.8
    * - mirror_p_1_1
      - 1:1 pfet array, 8 fingers of 4 um at L 4 a device, 2 rows, n-well ring
@@ -125,11 +125,11 @@ benches stand in because the cells hold no logic.
      - 1621.4
    * - mirror_n_1_1_bare
      - mirror_n_1_1 without a ring
-     - 43.09 x 27.79
+     - 43.34 x 27.91
      - 1209.8
    * - ring_p
      - p-tap ring on VSS around a box of 10 x 6 um
-     - 13.73 x 9.77
+     - 13.98 x 10.02
      - 140.1
    * - ring_n
      - n-well ring with n-taps on VDD around the same box
@@ -140,25 +140,25 @@ benches stand in because the cells hold no logic.
      - 15.41 x 11.45
      - 176.4
    * - ring_p_big
-     - p-tap ring on VSS around a box of 58.405 x 25.57 um, every coordinate on the
-       10 nm grid, so Magic saves it without a magscale line
-     - 62.33 x 29.57
+     - p-tap ring on VSS around a box of 58.405 x 25.57 um, every drawn coordinate
+       on the 10 nm grid
+     - 62.58 x 29.82
      - 1866.1
    * - ring_n_big
-     - n-well ring with n-taps on VDD around the same box, saved the same way
+     - n-well ring with n-taps on VDD around the same box, drawn the same way
      - 62.83 x 30.07
      - 1889.3
    * - res_xp_2s
      - 2 xhigh_po segments of w 1.41 l 2.03 in series, dummies on B, p-tap ring
-     - 10.85 x 10.13
+     - 11.1 x 10.38
      - 115.2
    * - res_xp_4s
      - 4 segments of the same size in series, dummies on B, p-tap ring
-     - 14.81 x 10.13
+     - 15.06 x 10.38
      - 156.3
    * - res_xp_4p
      - 4 segments of the same size in parallel, dummies on their own port D, p-tap ring
-     - 14.81 x 10.13
+     - 15.06 x 10.38
      - 156.3
    * - decap_1u
      - one cap_mim_m3_1 unit of 30 x 30 um
@@ -174,15 +174,15 @@ benches stand in because the cells hold no logic.
      - 509.3
    * - row_n_f1_l0p5_w4
      - nfet row of one finger of W 4 L 0.5 (MS2), p-tap ring
-     - 6.53 x 10.49
+     - 6.78 x 10.74
      - 72.8
    * - row_n_f1_l4_w2
      - nfet row of one finger of W 2 L 4 (the injectors MS3 and MS4), p-tap ring
-     - 16.97 x 8.69
+     - 17.22 x 8.94
      - 154.0
    * - row_n_f2_l0p5
      - nfet row of 2 fingers of 4 um at L 0.5, no ring
-     - 3.41 x 6.65
+     - 3.66 x 6.78
      - 24.8
    * - row_p_f2_l0p5
      - pfet row of 2 fingers of 4 um at L 0.5, no ring
@@ -190,7 +190,7 @@ benches stand in because the cells hold no logic.
      - 25.7
    * - mosdecap_n_w500_l10
      - nfet decap of 2 rows of 10 fingers of 25 um at L 10 (DBN, 5,000 um2 of gate), p-tap ring on VSS
-     - 106.97 x 58.37
+     - 107.22 x 58.62
      - 6285.2
    * - mosdecap_p_w500_l10
      - pfet decap of the same fingers (DBP), n-well ring on VDD
@@ -198,17 +198,25 @@ benches stand in because the cells hold no logic.
      - 6386.8
    * - mosdecap_n_w20_l2
      - nfet decap of 2 rows of 2 fingers of 5 um at L 2, p-tap ring on VSS
-     - 8.69 x 18.41
+     - 8.94 x 18.66
      - 166.8
    * - mosdecap_p_w20_l2
      - pfet decap of the same fingers, n-well ring on VDD
      - 9.55 x 19.27
      - 184.0
+   * - mosdecap_n_w10_l2
+     - nfet decap of 2 rows of one finger of 5 um at L 2, p-tap ring on VSS
+     - 6.78 x 18.66
+     - 126.5
+   * - mosdecap_p_w10_l2
+     - pfet decap of the same fingers, n-well ring on VDD
+     - 7.39 x 19.27
+     - 142.4
 
 Sizes are those of the committed LEF, and areas are signoff's ``area_um2``, which
 takes the cell as Magic writes it to GDS, with the implants that Magic grows around
-diffusion and taps. An nfet cell's area is therefore a little over its LEF size
-(6285.2 against 6243.8 um2 for mosdecap_n_w500_l10, 0.125 um of implant a side).
+diffusion and taps. The LEF box is the box of that GDS (see Abstracts below), so the
+two agree.
 
 The two smallest pairs guard the short-L end of the row. Below an L of about
 0.4 um the li link from a dummy's gate pad to its rail strap used to be narrower
@@ -429,23 +437,56 @@ instance of w 500 l 10 nf 20.
      - Gate fraction
    * - mosdecap_n_w500_l10
      - 5000
-     - 6243.8
-     - 80.1 %
+     - 6285.2
+     - 79.6 %
    * - mosdecap_p_w500_l10
      - 5000
      - 6386.8
      - 78.3 %
    * - mosdecap_n_w20_l2
      - 40
-     - 160.0
-     - 25.0 %
+     - 166.8
+     - 24.0 %
    * - mosdecap_p_w20_l2
      - 40
      - 184.0
      - 21.7 %
+   * - mosdecap_n_w10_l2
+     - 20
+     - 126.5
+     - 15.8 %
+   * - mosdecap_p_w10_l2
+     - 20
+     - 142.4
+     - 14.0 %
 
 The ring and its 1.45 um clearance cost the generator's decaps most of what they do
 not spend on gate. The small decaps are there for quick runs and are mostly ring.
+The box is the LEF box, which holds the implants that Magic grows around diffusion
+and taps (see Abstracts below), so the nfet decaps' fractions fell a little when the
+LEF grew to that box (80.1 to 79.6 % and 25.0 to 24.0 %).
+
+The gate trunk of a decap climbs to metal 2 through one via1 on each row's gate bus.
+With one finger a row that bus is a single gate pad, narrower than the metal 1
+enclosure of a via on its open sides needs (via.5a), and every such decap failed the
+kit's DRC, whatever its type, width, length or rows: a scratch build of six
+one-finger decaps (n and p, finger_w 0.42 to 5, l 0.15 to 2, 1 to 4 rows) failed
+``signoff run --only drc,lvs`` on via.5a in the KLayout deck (1 to 4 markers) and
+via.5a - via.4a in Magic's rules (8 to 32), while two decaps of 2 and 3 fingers were
+clean. The trunk now gives every via1 its own metal 1 pad, as long as the via and
+reaching the via.5a enclosure past it on the left and the right, so no bus has to
+be wider than one finger to carry it. Every other cell's layout came out the same.
+The same scratch build then passed drc and lvs on all eight. mosdecap_n_w10_l2 and
+mosdecap_p_w10_l2 keep the case in the grid.
+
+The same scratch build drew the least finger counts of the other procs, all at
+finger_w 0.42 and the device's least length: device rows of one finger with each
+ring kind (n: none, ptap and dnw; p: none and ntap), the cascode stack of two
+fingers at multiple 1 (n and p) and 8 (n), the pair of two fingers in ABBA and
+ABAB (n and p), and the mirror array of ratio 2:2 with two fingers and two rows in
+its ring (n and p). That is the least array that common centroid places: at 1:1
+with two fingers each device has one unit, and the proc refuses two odd devices in
+a grid with no centre place. All passed drc and lvs.
 
 The decaps bench holds each decap's gate at the bias of its node in the generator at
 tt (VBN 0.632 V above VSS, VBP 1.151 V below VDD, from ``signoff sim
@@ -514,11 +555,24 @@ nfet and 8.16 fF/um2 for the pfet (the models' electrical oxide thickness of 4.1
      - 0.2524
      -
      - 0.3265
+   * - mosdecap_n_w10_l2
+     - tt
+     - 0.1375
+     - 0.1345
+     -
+     - 0.1665
+   * - mosdecap_p_w10_l2
+     - tt
+     - 0.1293
+     - 0.1262
+     -
+     - 0.1633
 
 The generator's psr margin was sized on the second and third columns: the
 generator's schematic simulates DBN and DBP with the kit's model at each corner's own
-node voltages. Extraction adds 0.35 to 0.44 % of wiring to the big decaps and about
-2 % to the small ones, so the cells give what the generator was sized on. The row
+node voltages. Extraction adds 0.34 to 0.44 % of wiring to the big decaps and 2.0 to
+2.6 % to the small ones (the most to the one-finger decaps), so the cells give what
+the generator was sized on. The row
 mos_cap_model holds that to 5 % either way at every corner. The hand figure is 19 %
 over the model for the nfet decap and 26 % for the pfet decap at tt. Both decaps sit
 only about 0.1 V above threshold (MN1 and MP3 run at 100 and 105 mV of overdrive at
@@ -581,6 +635,10 @@ painted under a decap, a garbled copy, a missing cell and an unknown primitive. 
 checks ring_p (5 nm) with ring_p_big and ring_n_big (10 nm) in both orders, under the
 kit's magicrc and in a session whose unit starts at 10 nm, with the big rings asked
 for the other rail so that only a query on the ring itself gives the expected finding.
+Every built cell is now saved in 5 nm, because its fixed box (see Abstracts below)
+lies 125 nm past shapes drawn on the 10 nm grid, so these cases take copies of the
+three rings that Magic has saved again without the fixed box; the big rings then come
+out in 10 nm, and a test holds that they do.
 A hand-written 10 nm cell (tests/cases/structure/ring_10nm.mag) holds a ring labelled
 VDD and a metal 1 square labelled VSS where the ring's corner would fall if its
 numbers were read as 5 nm; the check must report the ring on VDD. A copy of ring_p
@@ -592,6 +650,41 @@ and decap_ring cuts the left side of the ring of mosdecap_n_w500_l10 for 2 um a
 quarter of the way up. The cut is on a side because the top and bottom of the ring
 are taps that the decap's latch-up check counts, so a decap drawn without them is
 refused before it is drawn.
+
+Abstracts
+---------
+
+Magic's GDS grows the n+ and p+ implants (nsdm, psdm) 0.125 um past every diffusion
+and tap, and the resistor implant (rpm) past every xhigh_po body, so the GDS of a
+cell reaches past the shapes of its plan. Magic's ``lef write`` gives the cell's
+abutment box as SIZE and ORIGIN, and that box used to be the box of the .mag, so
+a cell with p-taps at its edge reached 0.125 um past its LEF: mirror_n_1_4's GDS box
+was (-2.045, -2.095, 53.695, 29.885) um and its LEF box (-1.92, -1.97, 53.57,
+29.76), the whole difference being psdm, and res_xp_4s showed the same. A designer
+who places cells by their LEF abuts them, and the implant of one then overlaps its
+neighbour, which signoff's lef check, looking for gates and wires outside SIZE, does
+not see.
+
+``swing::draw`` now sets the cell's FIXED_BBOX property to ``swing::footprint`` of the
+plan's shapes: their box, with every diffusion and tap grown by nsd.5a or psd.5a
+(0.125 um) and every resistor body and head by rpm.3 (0.2 um), or by more where the
+shape is too narrow for an implant of rpm.1a (1.27 um) across. The proc stops if
+Magic reads back another box. Magic's plain ``lef write`` takes that box as SIZE and
+ORIGIN, and the GDS carries it as a boundary (layer 235/4). mirror_n_1_4's LEF box
+is now (-2.045, -2.095, 53.695, 29.885), the box of its GDS. The LEF of 22 of the
+43 earlier cells grew, each by 0.125 um on every side where a p-tap lies at the
+edge (the nfet cells but mirror_n_1_1_dnw, whose n-well ring is outermost, the
+p-tap rings and the resistor arrays). The pfet cells, whose n-taps lie inside their
+n-well, the n-well rings and the MiM decaps kept their size.
+
+``make check-lef-box`` runs cells/lef_box.py (KLayout Python) on the committed lef/
+against the built GDS of every grid cell. It reads each LEF's one ORIGIN and SIZE,
+takes the box of every layer of the GDS but the boundary, compares the two in whole
+nm and names each side of a cell whose GDS reaches past its LEF. A LEF or GDS that
+is missing, unreadable, garbled or of another cell fails. tests/lef_box.test runs it
+on the grid, holds every LEF box equal to its GDS box, and checks that a LEF 5 nm
+short on any one side fails, 5 nm wide passes, a failing cell fails the run whether
+it comes first or last, and that every kind of bad input fails.
 
 Benches
 -------
@@ -762,6 +855,14 @@ on a clean clone ends in ``980 passed, 0 failed`` and ``SIGNOFF PASS primitives`
 that run's report.json. The decap figures come from ``signoff sim
 signoff/primitives.toml decaps`` and the same with ``--schematic`` at commit 6750f10,
 and the rows figures from ``signoff sim signoff/primitives.toml rows`` at e2b3745.
+The one-finger decaps and the LEF boxes were added at commit 01e4eef, where
+``signoff run signoff/primitives.toml`` ends in ``SIGNOFF PASS primitives`` (drc 45,
+lvs 90, lef 135 and pex 45 items). The sizes, the new decaps' areas and gate
+fractions come from that commit's LEF and that run's report.json, and their decap
+figures from ``signoff sim signoff/primitives.toml decaps --corner C`` at tt,
+ss_hot_low and ff_cold_high on the same build. The scratch build of the least finger
+counts ran ``signoff run signoff/scratch.toml --only drc,lvs`` on a copy of the
+project with its own grid, first at commit 4798788 and then with the new trunk.
 The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.

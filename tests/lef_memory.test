@@ -107,5 +107,62 @@ test lef-memory-hide-fault-caught {} -body {
     memcheck::check_lef valgrind $copy [file join $root build mag] [file join $scratch hide_run]
 } -returnCodes error -match glob -result {memcheck: LEF writing: *valgrind reports * errors from * contexts*}
 
+# A cell whose file another Magic session holds. Magic opens such a file read-only,
+# and lef write then leaves out the LEF header, because the cell is not the edit root.
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# A Magic session that has loaded CELL from MAG_DIR, and holds it until its input is
+# closed
+proc holder {mag_dir cell} {
+    global magicrc scratch
+    set script [file join $scratch hold_$cell.tcl]
+    fileutil::writeFile $script "addpath [list $mag_dir]\nload $cell -silent\nputs held\nflush stdout\n"
+    set channel [open |[list timeout 600 magic -dnull -noconsole -rcfile $magicrc $script 2>@1] r+]
+    while {[gets $channel line] >= 0} {
+        if {$line eq "held"} {
+            return $channel
+        }
+    }
+    catch {close $channel}
+    error "the session that was to hold $cell ended first"
+}
+
+# Write the LEF of CELL from MAG_DIR into OUT_DIR with the package in PACKAGE_ROOT,
+# returning what the session printed
+proc write_one {package_root mag_dir cell out_dir} {
+    global magicrc scratch
+    set script [file join $scratch write_$cell.tcl]
+    fileutil::writeFile $script [string map [list @MAG@ [list $mag_dir] @CELL@ $cell @OUT@ [list $out_dir]] {package require swing
+addpath @MAG@
+swing::write_lef @CELL@ @OUT@ "tests/lef_memory.test"
+puts "lef written"
+exit 0
+}]
+    return [exec env TCLLIBPATH=[list $package_root] timeout 600 \
+        magic -dnull -noconsole -rcfile $magicrc $script << {} 2>@1]
+}
+
+# The writer stops rather than keep a LEF without its header
+test lef-held-cell-stops {} -body {
+    set out [file join $scratch held]
+    set channel [holder [file join $root build mag] ring_p]
+    set output [write_one $root [file join $root build mag] ring_p $out]
+    close $channel
+    list [regexp -line {is already locked} $output] [regexp -line {^lef written$} $output] \
+        [string match "*: ring_p: Magic wrote its LEF without the header, because the cell*" $output] \
+        [file exists [file join $out ring_p.lef]]
+} -result {1 0 1 0}
+
+# The same cell once the other session has let it go
+test lef-cell-let-go-keeps-header {} -body {
+    set out [file join $scratch let_go]
+    close [holder [file join $root build mag] ring_p]
+    set output [write_one $root [file join $root build mag] ring_p $out]
+    set written [split [fileutil::cat [file join $out ring_p.lef]] \n]
+    set built [split [fileutil::cat [file join $root build lef ring_p.lef]] \n]
+    list [regexp -line {is already locked} $output] [regexp -line {^lef written$} $output] \
+        [lindex $written 1] [expr {[lrange $written 1 end] eq [lrange $built 1 end]}]
+} -result {0 1 {VERSION 5.7 ;} 1}
+
 file delete -force $scratch
 cleanupTests

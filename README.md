@@ -16,6 +16,7 @@ make                  # draws every cell of cells/primitives.txt into build/ (la
 make test             # runs the tests and signoff on every configuration in signoff/
 make check-structure  # guard rings, dummy rows and end dummies of every built cell
 make check-original   # the guard rings against every cell of the kit's libraries
+make check-lef-box    # the committed LEF of every built cell against the box of its GDS
 make analysis         # the hand analysis of the generator, written to doc/analysis.rst
 make variants         # the three-variant bench at the ten corners, written to doc/variants.rst
 make fingers          # the generator's finger-level netlist, written to tests/cases/biasgen
@@ -36,6 +37,12 @@ LEF is written with Magic's plain `lef write`, so pins and obstructions are give
 by layer. The `-hide` option reads uninitialised memory in Magic 8.3.629 and can crash
 a build at random, so the tests write the LEF of every built cell again under
 valgrind and fail on any memory error (doc/lef_memory.rst).
+
+A LEF's SIZE and ORIGIN are the box of the GDS that Magic writes, implants included:
+Magic grows nsdm and psdm 0.125 um past diffusion and taps, so `swing::draw` gives
+each cell that grown box as its FIXED_BBOX, and cells placed by their LEF never
+overlap each other's implants. `make check-lef-box` fails on a cell whose GDS reaches
+past its committed LEF, or whose LEF or GDS is missing (doc/primitives.rst).
 
 ## Using the library
 
@@ -210,7 +217,7 @@ is not drawn yet, so every row stands in signoff/pending as met on the schematic
 | Folder | Contents |
 |---|---|
 | swing/ | the Tcl package: rule table, parameter checks, finger patterns, row geometry, SPICE writer, Magic painter, primitives, mirror arrays, guard rings, resistor arrays and decaps, structure check, limits reader, hand analysis and its report, and the three bias styles' windows, hand figures and report |
-| cells/ | the primitive grid, one line a cell, the build script, the structure check's runner and the original check of the rings |
+| cells/ | the primitive grid, one line a cell, the build script, the structure check's runner, the original check of the rings and the LEF box check |
 | blocks/biasgen/ | the generator's schematic, its device geometries and the runner of its hand analysis |
 | benches/ | ngspice decks, the generator's benches among them, the script that runs the core benches, and the variants bench's post script and plot script |
 | lef/ | committed LEF, renewed with `make lef` |

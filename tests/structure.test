@@ -293,10 +293,10 @@ test row-ring-removed {} -body {
 } -result {{row_n_f1_l0p5_w4: no p-tap ring around the devices}}
 
 # The grid gives this row no ring, so even without its taps it has no finding. The
-# structure check needs no tap rule of its own: a copy of row_n_f2_l0p5 with every
-# psubdiff and psubdiffcont rectangle erased fails `signoff run --only drc,lvs` on
-# LU.2 (Magic, 5 markers) and on LVS (port B lacks the nfet body, whose net is
-# untied_substrate), as a scratch run at issue 34 showed.
+# structure check needs no tap rule of its own, because signoff sees the loss. A copy
+# of row_n_f2_l0p5 with every psubdiff and psubdiffcont rectangle erased, run once
+# through `signoff run --only drc,lvs`, failed LU.2 (Magic, 5 markers) and LVS (port
+# B lacks the nfet body, whose net is untied_substrate).
 test row-without-ring {} -body {
     findings row_without_ring row_n_f2_l0p5 $erase_taps
 } -result {}

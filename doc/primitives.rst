@@ -476,8 +476,10 @@ via.5a - via.4a in Magic's rules (8 to 32), while two decaps of 2 and 3 fingers 
 clean. The trunk now gives every via1 its own metal 1 pad, as long as the via and
 reaching the via.5a enclosure past it on the left and the right, so no bus has to
 be wider than one finger to carry it. Every other cell's layout came out the same.
-The same scratch build then passed drc and lvs on all eight. mosdecap_n_w10_l2 and
-mosdecap_p_w10_l2 keep the case in the grid.
+The same scratch build then passed drc and lvs on all eight. A second one drew
+decaps of 1, 4, 5, 7, 16, 33 and 64 fingers of 0.42 um at the least length, of each
+type, over 1 to 3 rows, and all 14 passed drc and lvs, with each LEF holding its GDS.
+mosdecap_n_w10_l2 and mosdecap_p_w10_l2 keep the one-finger case in the grid.
 
 The same scratch build drew the least finger counts of the other procs, all at
 finger_w 0.42 and the device's least length: device rows of one finger with each
@@ -862,7 +864,9 @@ fractions come from that commit's LEF and that run's report.json, and their deca
 figures from ``signoff sim signoff/primitives.toml decaps --corner C`` at tt,
 ss_hot_low and ff_cold_high on the same build. The scratch build of the least finger
 counts ran ``signoff run signoff/scratch.toml --only drc,lvs`` on a copy of the
-project with its own grid, first at commit 4798788 and then with the new trunk.
+project with its own grid, first at commit 4798788 and then with the new trunk, and
+the sweep of decap finger counts ran the same way at commit c047b45, followed by
+cells/lef_box.py on its built LEF and GDS.
 The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.

@@ -100,10 +100,11 @@ proc swing::draw {plan dir} {
     }
 
     # The abutment box, which lef write gives as SIZE, is the box of the GDS, because
-    # Magic's GDS grows implants past the drawn shapes
+    # Magic's GDS grows implants past the drawn shapes. Tcl's integer division floors,
+    # so the box is rounded outward to the internal unit.
     set unit [internal_nm]
     lassign [footprint $shapes] x0 y0 x1 y1
-    set fixed [list [expr {-((-$x0) / $unit)}] [expr {-((-$y0) / $unit)}] \
+    set fixed [list [expr {$x0 / $unit}] [expr {$y0 / $unit}] \
         [expr {($x1 + $unit - 1) / $unit}] [expr {($y1 + $unit - 1) / $unit}]]
     property FIXED_BBOX $fixed
     if {[property FIXED_BBOX] ne $fixed} {

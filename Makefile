@@ -12,7 +12,7 @@ SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef check-structure check-original check-lef-box analysis variants fingers clean
+.PHONY: all test lef check-structure check-original check-lef-box forms analysis variants fingers clean
 
 all: build/.cells
 
@@ -48,6 +48,10 @@ check-original: build/.gds
 # The committed LEF of every built cell against the box of its GDS
 check-lef-box: build/.gds
 	$(PYTHON_EXE) cells/lef_box.py lef build/gds $(CELLS)
+
+# Bounding box and gate fraction of the generator's cascoded sets in each array form
+forms:
+	tclsh cells/forms.tcl doc/forms.rst
 
 test: all build/.gds
 	tclsh tests/run.tcl

@@ -54,6 +54,26 @@ V6c c6 e6c 0
 E6d e6d 0 r6 0 1
 V6d d6 e6d 0
 
+* two source nets: the p array with one gate bus, M2 on R
+I9 r9 0 10u
+X9 r9 b9 r9 vdd vdd vdd mirror_p_1_1_split
+E9b e9b 0 r9 0 1
+V9b b9 e9b 0
+
+* the generator's n mirror devices without cascodes, M2, M3, M5 and M6 on R
+I10 vdd r10 10u
+X10 r10 b10 c10 d10 e10 f10 r10 0 0 0 mirror_n_biasgen
+E10b e10b 0 r10 0 1
+V10b e10b b10 0
+E10c e10c 0 r10 0 1
+V10c e10c c10 0
+E10d e10d 0 r10 0 1
+V10d e10d d10 0
+E10e e10e 0 r10 0 1
+V10e e10e e10 0
+E10f e10f 0 r10 0 1
+V10f e10f f10 0
+
 .control
 op
 let err = 100 * abs(i(v1b) / 10u - 1)
@@ -91,6 +111,24 @@ echo "mirror_p_1_1_4_1 M3"
 echo "copy_err_pct = $&err"
 let err = 100 * abs(i(v6d) / 10u - 1)
 echo "mirror_p_1_1_4_1 M4"
+echo "copy_err_pct = $&err"
+let err = 100 * abs(i(v9b) / 10u - 1)
+echo "mirror_p_1_1_split M2"
+echo "copy_err_pct = $&err"
+let err = 100 * abs(i(v10b) / 10u - 1)
+echo "mirror_n_biasgen M2"
+echo "copy_err_pct = $&err"
+let err = 100 * abs(i(v10c) / 10u - 1)
+echo "mirror_n_biasgen M3"
+echo "copy_err_pct = $&err"
+let err = 100 * abs(i(v10d) / 10u - 1)
+echo "mirror_n_biasgen M4"
+echo "copy_err_pct = $&err"
+let err = 100 * abs(i(v10e) / 10u - 1)
+echo "mirror_n_biasgen M5"
+echo "copy_err_pct = $&err"
+let err = 100 * abs(i(v10f) / 10u - 1)
+echo "mirror_n_biasgen M6"
 echo "copy_err_pct = $&err"
 .endc
 .end

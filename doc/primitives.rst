@@ -212,6 +212,26 @@ benches stand in because the cells hold no logic.
      - pfet decap of the same fingers, n-well ring on VDD
      - 7.39 x 19.27
      - 142.4
+   * - mirror_p_1_1_split
+     - 1:1 pfet array of 4 fingers of 4 um at L 4 a device, M1 on S and M2 on R, one gate bus G, 2 rows, n-well ring
+     - 31.15 x 32.59
+     - 1015.2
+   * - stacks_n_1_1
+     - 1:1 nfet array of cascode stacks, 4 mirror fingers of 4 um at L 4 under cascodes of the same W/L, stack 1 on S and stack 2 on R, 2 rows, p-tap ring
+     - 47.82 x 34.50
+     - 1649.8
+   * - stacks_n_biasgen
+     - the generator's n set of six (MN1, MN2_1, MN2_2, MNO, MN2_3, MN2_4 under their cascodes, W 40 and 80 at L 5), 6 rows, p-tap ring
+     - 141.78 x 77.70
+     - 11016
+   * - stacks_p_biasgen
+     - the generator's p set of three (MP3, MP4, MPO under their cascodes, W 80 and 160 at L 5), 8 rows, n-well ring
+     - 110.71 x 101.35
+     - 11220
+   * - mirror_n_biasgen
+     - the n set's six mirror devices without cascodes, on S and R with one gate bus, 6 rows, p-tap ring
+     - 57.18 x 72.30
+     - 4134.1
 
 Sizes are those of the committed LEF, and areas are signoff's ``area_um2``, which
 takes the cell as Magic writes it to GDS, with the implants that Magic grows around
@@ -334,6 +354,119 @@ The schematic has one instance a device, with its fingers in ``nf`` (``w=32 nf=8
 a device of the 1:1 array), and the dummies as one shorted instance, which lvs drops on
 both sides. Magic extracts one instance a finger, each with its own mismatch draw, and
 doc/matching.rst shows that the two netlists give the same Monte Carlo sigma.
+
+Sources, gates and drains a device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parameters ``drains``, ``gates`` and ``sources`` give each device its own nets.
+Devices on one gate net share one gate bus, so the six cascodes of the generator's n
+half need one bus for VCN, not six. Units of different source nets cannot share a
+region, so the row planner takes a diffusion break (``|`` in a finger sequence): the
+diffusion ends in a region of one net and starts again 0.27 um further on (difftap.3)
+in a region of the other. The regions on each side of a break keep their strap as far
+from the gate as an inner region does, because the finger beside them may carry a gate
+pad. A break goes in at every column boundary where any row changes net, so all rows
+keep one x plan and each unit's twin stays at its reflected place. The dummies sit on
+``rail``, the first source net unless named, and an end dummy beside another source
+net is an instance of its own (XDUM_R in mirror_p_1_1_split), which lvs keeps.
+
+Every device row now carries buses only for the nets of its own devices. In every
+earlier cell each row holds every device, so those cells came out the same. Rows that
+lack a source net's bus are shorter below, so every device row is placed as if it
+had the lowest bottom of them all, and the row pitch stays even. Without that, the
+R rows of stacks_n_biasgen and mirror_n_biasgen sat 215 nm off their twins in y,
+inside the half-pitch bound of the centroid check but not on the centre.
+
+Cascode arrays
+--------------
+
+``swing::cascode_array`` places stacks instead of plain devices. The unit is one
+block of a cascode stack: two fingers of the mirror device Mk around two cascode
+fingers for each step of ``multiple``, with the source at both ends (S Xk D Xk ... Xk
+S). The node Xk between the mirror device and its cascode lies inside the block, but
+with a cascode of twice the W/L the middle Xk region touches only cascode fingers, so
+the blocks of one stack still meet on a bus of Xk, which is also a port for probing
+the mirror device's V_DS. Every mirror device takes the gate G and every cascode GC,
+each on one bus. A drain may be named G, which is the high-swing diode of the
+generator (MN1C's drain on VBN, MP3C's on VBP). Blocks are placed in common centroid
+with dummy rows and end dummies exactly as mirror units are. A cascode of the other
+type is refused, because the stack shares one diffusion.
+
+The generator's n set orders its stacks MN1, MN2_1, MN2_2, MNO, MN2_3, MN2_4. With
+six rows the placement then puts MN1 and MNO together in the outer device rows
+(1414 and 4141) and the four MN2 stacks in the four inner rows, all on R, so no row
+needs a break and the matched pair shares every row it stands in. The p set at six
+rows would give each stack two whole rows and MP3 and MPO no common row, so its grid
+cell uses eight rows, where every row holds all three stacks, at 838 um2 more than
+six rows (0.321 against 0.347 of gate).
+
+The table below is ``make forms`` (cells/forms.tcl) at the commit named in Run. For
+every array it takes the rows count that gives the least area, and it measures each
+array by the box of the GDS that Magic writes, which for the three grid cells of the
+generator's sizes is their LEF box. It compares three forms. The first is the mirror
+array as it was, a gate bus and a drain bus a device over one shared source, which
+needs MN2 in an array of its own on RS and cannot draw a cascode on its own mirror
+drain, so its cascodes stand in on a shared source for their area alone. The second
+uses the new parameters, the mirror devices in one array on S and R with one gate bus
+and the cascodes in another, each on its own source. The third is the stacked array.
+
+.. include:: forms.rst
+
+The stacked form wins in both halves. Against the second form, the only other one that
+draws the circuit, it saves 1,894 um2 (15 %) in the n half and 1,076 um2 (9 %) in the p
+half at six rows (238 um2 at the eight rows of the grid cell),
+because one array needs one ring and one pair of dummy rows, the mirror drain and the
+cascode source are one bus, and no row of stacks needs a break for the cascodes'
+sources. The arrays as drawn at commit 3db5192, with every row carrying every device's
+buses, came to 14,701 um2 for the n set (1,952 for MN1 and MNO in 4 rows, 3,496 for
+MN2 in 4 rows, 9,253 for the cascodes in 6 rows, 24.5 % gate) and 12,259 um2 for the
+p set (4,505 and 7,754, 29.4 %), by the same search over rows run on that commit's
+swing. The stacked grid cells take 25 % and 8 % less.
+
+Rows hold a gate fraction of about 40 %, because above each row run the buses of
+every net its stacks use (G, GC, the drains and one Xk a stack). Merging the four
+MN2 stacks into one Xk would take three buses from each inner row, but the
+generator's schematic keeps N2_1 to N2_4 apart, so the array follows it.
+
+The stack_arrays bench runs every array of stacks at 10 uA a part of its ratio. The
+reference stack takes the current in its drain, which is G, the cascode gate GC is
+0.2 V inside G, every other output sits at 0.9 V and every source net on the rail. It
+prints each output's copy error and R_out times its current, held by the rows
+stack_array_copy (at most 0.5 %) and stack_array_early (at least 200 V), the bars of
+the single stack. The worst are 0.110 % and 240 V, both on stacks_n_1_1 at
+ss_hot_low. The arrays bench holds mirror_p_1_1_split and mirror_n_biasgen to the
+array_copy row.
+
+.. list-table:: Monte Carlo sigma of the copy over the reference at tt, 50 samples, extracted
+   :header-rows: 1
+
+   * - Cell
+     - Copy and reference
+     - Sigma (%)
+   * - stacks_n_biasgen
+     - MNO stack over MN1 stack, MNO's drain at 0.9 V
+     - 0.476
+   * - mirror_n_biasgen
+     - M4 (MNO) over M1 (MN1), drains at equal voltage
+     - 0.548
+   * - mirror_n_1_1
+     - M2 over M1, W 32 L 4 a device
+     - 0.793
+
+The stacking costs no matching. The two figures of the generator's devices differ by
+less than the spread of two 50-sample sigmas, each of which is uncertain by about
+10 % of itself. The build before the row pitch was evened out gave 0.504 and
+0.541 %, because its extractions number the fingers differently and so draw other
+samples. Against mirror_n_1_1
+they scale as expected with gate area, since 0.793 % times the root of 128 over
+200 um2 is 0.63 %, and the generator's devices also run at a lower current density.
+The rows stack_array_mismatch and biasgen_array_mismatch hold both at 1 %, the bar of
+array_mismatch.
+
+The structure check treats an array of stacks as a mirror array (ring, dummy rows,
+end dummies on the rail), and the [[fault]] entry stack_dummy_row draws
+stacks_n_biasgen without its upper dummy row, which only ``make check-structure``
+finds.
 
 Resistor arrays
 ---------------

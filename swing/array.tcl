@@ -171,103 +171,175 @@ proc swing::ring_ties {guard buses} {
     return $shapes
 }
 
-# A common-centroid array of devices M1, M2, ... in the given finger ratio, each with
-# its own drain and gate port and a shared source S. Dummy fingers end every row, a
-# dummy row lies below and above, and an optional guard ring surrounds the whole.
-proc swing::plan_mirror_array {cell args} {
-    set p [parse_params $cell {
-        {type     enum  {n p}}
-        {ratio    ratio {2 8}}
-        {fingers  int   {2 64}}
-        {finger_w um    {wmin 10}}
-        {l        um    {lmin 20}}
-        {rows     int   {1 8}}
-        {ring     enum  {none ptap ntap dnw}}
-    } $args]
-    dict with p {}
+# Net names given one a device, or the default names PREFIX1, PREFIX2, ...
+proc swing::device_nets {cell name given count prefix} {
+    if {![llength $given]} {
+        set nets {}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend nets $prefix$k
+        }
+        return $nets
+    }
+    if {[llength $given] != $count} {
+        error "$cell: parameter $name: [llength $given] nets for $count devices"
+    }
+    return $given
+}
+
+proc swing::unique {items} {
+    set result {}
+    foreach item $items {
+        if {$item ni $result} {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
+# Rings that each device type may stand in
+proc swing::array_ring {cell type ring} {
     set rings [dict create n {none ptap dnw} p {none ntap}]
     if {$ring ni [dict get $rings $type]} {
         error "$cell: parameter ring: a $type array takes [join [dict get $rings $type] {, }], not $ring"
     }
-    set units [array_units $cell $ratio $fingers]
-    set count [expr {2 * [tcl::mathop::+ {*}$units]}]
-    if {$count > 512} {
-        error "$cell: parameter ratio: [join $ratio :] at $fingers fingers makes $count fingers, over the greatest allowed, 512"
-    }
-    set pattern [array_pattern $cell $units $rows]
+}
 
-    set devices [llength $ratio]
-    set terminals {}
-    set gates {}
-    set drains {}
-    set gatenets {}
-    for {set k 1} {$k <= $devices} {incr k} {
-        dict set terminals M$k [list D$k S]
-        dict set gates M$k [list G$k top]
-        lappend drains D$k
-        lappend gatenets G$k
+# The rows of units as finger sequences. Where two neighbouring units of any row end
+# and start on different nets, every row gets a diffusion break there, so the rows
+# keep one x plan and the twins of the common centroid stay in place.
+proc swing::unit_rows {pattern units} {
+    set columns [llength [lindex $pattern 0]]
+    set breaks {}
+    for {set j 1} {$j < $columns} {incr j} {
+        foreach line $pattern {
+            set left [lindex $units [expr {[lindex $line [expr {$j - 1}]] - 1}] 1 end]
+            set right [lindex $units [expr {[lindex $line $j] - 1}] 1 0]
+            if {$left ne $right} {
+                lappend breaks $j
+                break
+            }
+        }
     }
-    set model [device $type model]
+    set rows {}
+    foreach line $pattern {
+        set sequence {}
+        set regions {}
+        set j 0
+        foreach k $line {
+            lassign [lindex $units [expr {$k - 1}]] fingers nets
+            if {$j == 0} {
+                set sequence $fingers
+                set regions $nets
+            } elseif {$j in $breaks} {
+                lappend sequence | {*}$fingers
+                lappend regions {*}$nets
+            } else {
+                lappend sequence {*}$fingers
+                lappend regions {*}[lrange $nets 1 end]
+            }
+            incr j
+        }
+        lappend rows [list $sequence $regions]
+    }
+    return [list $rows $breaks]
+}
+
+# Plan a common-centroid array of units. The spec dict holds:
+#   cell type l w rows ring     as for the mirror array
+#   units                      one {fingers regions} a placed device, a unit's fingers
+#                              and the nets of its regions, sources at both ends
+#   counts                     units of each placed device
+#   terminals gates            finger device -> {drain source}, -> {gate side}
+#   bottom top                 region and gate nets on the buses below and above
+#   rail                       the dummies' net, which is on a bottom bus
+# Dummy fingers end every row, a dummy row lies below and above, one metal 2 trunk
+# joins each net, and an optional guard ring surrounds the whole. The result adds
+# shapes, labels, ports, centres, pattern and breaks.
+proc swing::plan_unit_array {spec} {
+    dict with spec {}
+    array_ring $cell $type $ring
+    set pattern [array_pattern $cell $counts $rows]
+    lassign [unit_rows $pattern $units] lines breaks
 
     # Rows, bottom first: a dummy row, the device rows, a dummy row
     set plans {}
     set width 0
-    foreach line $pattern {
-        set sequence {}
-        foreach k $line {
-            lappend sequence M$k M$k
+    foreach line $lines {
+        lassign $line sequence regions
+        # Only the nets of a row's own devices get a bus above it
+        set here $regions
+        foreach device $sequence {
+            if {$device ne "|"} {
+                lappend here [lindex [dict get $gates $device] 0]
+            }
         }
-        set regions [region_nets $sequence $terminals]
-        lassign [add_dummies $sequence $regions S 1] sequence regions
+        set above [lmap net $top {expr {$net in $here ? $net : [continue]}}]
+        lassign [add_dummies $sequence $regions $rail 1] sequence regions
         set width [llength $sequence]
         lappend plans [plan_row [dict create \
-            cell $cell type $type l $l w $finger_w \
+            cell $cell type $type l $l w $w \
             sequence $sequence regions $regions terminals $terminals \
-            gates $gates bottom {S} top [concat $drains $gatenets] \
-            body B rail S risers 1 fullbus 1 well 0]]
+            gates $gates bottom $bottom top $above \
+            body B rail $rail risers 1 fullbus 1 well 0]]
+    }
+    # The dummy row breaks where the device rows do
+    set sequence {}
+    set regions [list $rail]
+    foreach item [dict get [lindex $plans 0] sequence] {
+        if {$item eq "|"} {
+            lappend sequence |
+        } else {
+            lappend sequence DUM
+        }
+        lappend regions $rail
     }
     set dummy [plan_row [dict create \
-        cell $cell type $type l $l w $finger_w \
-        sequence [lrepeat $width DUM] regions [lrepeat [expr {$width + 1}] S] \
-        terminals {} gates {} bottom {S} top {} \
-        body B rail S fullbus 1 well 0]]
+        cell $cell type $type l $l w $w \
+        sequence $sequence regions $regions \
+        terminals {} gates {} bottom [list $rail] top {} \
+        body B rail $rail fullbus 1 well 0]]
     set plans [list $dummy {*}$plans $dummy]
 
-    # Stack the rows, li spacing apart. A device row without the last devices lacks
-    # their top buses, so every device row takes the tallest one's height to keep
-    # the row pitch even.
+    # Stack the rows, li spacing apart. A device row without some devices lacks their
+    # buses, so every device row takes the lowest bottom and the tallest top of them
+    # all to keep the row pitch even.
+    set lowest [tcl::mathfunc::min {*}[lmap plan [lrange $plans 1 end-1] {lindex [dict get $plan bbox] 1}]]
     set tallest [tcl::mathfunc::max {*}[lmap plan [lrange $plans 1 end-1] {lindex [dict get $plan bbox] 3}]]
     set gap [rulenm li.3]
     set shapes {}
     set buses {}
     set centres [dict create]
-    set top {}
+    set dummies [dict create]
+    set top_y {}
     set row 0
     foreach plan $plans {
         set inner [expr {$row > 0 && $row < [llength $plans] - 1}]
         lassign [dict get $plan bbox] x0 y0 x1 y1
         if {$inner} {
+            set y0 $lowest
             set y1 $tallest
         }
-        set dy [expr {$top eq "" ? -$y0 : $top + $gap - $y0}]
-        set top [expr {$y1 + $dy}]
+        set dy [expr {$top_y eq "" ? -$y0 : $top_y + $gap - $y0}]
+        set top_y [expr {$y1 + $dy}]
         lappend shapes {*}[move_shapes [dict get $plan shapes] $dy]
         foreach label [dict get $plan labels] {
             lassign $label net layer a b c d
             dict lappend buses $net [list $a [expr {$b + $dy}] $c [expr {$d + $dy}]]
         }
-        if {$inner} {
-            set yc [expr {$dy + [nm $finger_w] / 2.0}]
-            foreach finger [dict get $plan fingers] span [dict get $plan gatex] {
-                set device [lindex $finger 0]
-                if {$device ne "DUM"} {
-                    dict lappend centres $device [list [expr {[tcl::mathop::+ {*}$span] / 2.0}] $yc]
-                }
+        foreach finger [dict get $plan fingers] span [dict get $plan gatex] {
+            lassign $finger device left right
+            if {$device eq "DUM"} {
+                set other [expr {$left eq $rail ? $right : $left}]
+                dict incr dummies $other
+            } elseif {$inner} {
+                set yc [expr {$dy + [nm $w] / 2.0}]
+                dict lappend centres $device [list [expr {[tcl::mathop::+ {*}$span] / 2.0}] $yc]
             }
         }
         incr row
     }
-    set pitch [expr {[nm $l] + [lindex [dict get [lindex $plans 1] gatex] 1 0] - [lindex [dict get [lindex $plans 1] gatex] 0 1]}]
+    set gatex [dict get [lindex $plans 1] gatex]
+    set pitch [expr {[nm $l] + [lindex $gatex 1 0] - [lindex $gatex 0 1]}]
     check_centroids $cell $centres [expr {$pitch / 2.0}]
     set length [lindex [dict get [lindex $plans 0] bbox] 2]
 
@@ -286,7 +358,7 @@ proc swing::plan_mirror_array {cell args} {
     }
 
     # Metal 2 trunks, one a net, side by side about the middle of the rows
-    set nets [concat $drains $gatenets S B]
+    set nets [concat $top $bottom B]
     set via [expr {[rulenm via.1a] + 2 * [rulenm via.4a]}]
     set trunkpitch [expr {$via + [rulenm m2.2]}]
     set span [expr {[llength $nets] * $trunkpitch - [rulenm m2.2]}]
@@ -304,7 +376,7 @@ proc swing::plan_mirror_array {cell args} {
     }
 
     # Guard ring, tied to the row taps on metal 1 when it is on the body
-    set ports [concat $drains $gatenets S B]
+    set ports $nets
     if {$ring ne "none"} {
         set options {}
         if {$ring eq "ntap"} {
@@ -324,27 +396,230 @@ proc swing::plan_mirror_array {cell args} {
         }
     }
 
-    # One instance a device, and the dummies as one shorted device
-    set W [nm $finger_w]
+    # One instance a device. The dummies on the rail alone are one shorted device,
+    # and those beside another net one device for each such net.
+    set W [nm $w]
     set L [nm $l]
-    set list {}
-    set k 0
-    foreach part $ratio {
-        incr k
-        set nf [expr {$part * $fingers}]
-        lappend list [list XM$k D$k G$k S B $type [expr {$W * $nf}] $L $nf]
+    set count [dict create]
+    foreach line $lines {
+        foreach item [lindex $line 0] {
+            if {$item ne "|"} {
+                dict incr count $item
+            }
+        }
     }
-    set dummies [expr {2 * $width + 2 * [llength $pattern]}]
-    lappend list [list XDUM S S S B $type [expr {$W * $dummies}] $L $dummies]
+    set list {}
+    dict for {device pins} $terminals {
+        lassign $pins drain source
+        set nf [dict get $count $device]
+        lappend list [list X$device $drain [lindex [dict get $gates $device] 0] $source B $type [expr {$W * $nf}] $L $nf]
+    }
+    set shorted [dict get $dummies $rail]
+    lappend list [list XDUM $rail $rail $rail B $type [expr {$W * $shorted}] $L $shorted]
+    dict for {net number} $dummies {
+        if {$net ne $rail} {
+            lappend list [list XDUM_$net $net $rail $rail B $type [expr {$W * $number}] $L $number]
+        }
+    }
 
-    set ringabout [dict get {none "no guard ring" ptap "a p-tap ring" ntap "an n-well ring" dnw "an n-well ring over deep n-well"} $ring]
-    return [dict create cell $cell type $type l $l w $finger_w \
-        shapes $shapes labels $labels ports $ports devices $list \
-        pattern $pattern centres $centres bbox [bbox_of $shapes] \
-        about "common-centroid [join $ratio :] array of $model, $fingers fingers of $finger_w um at L $l um for each part of the ratio, $rows rows, $ringabout" \
-        generator "swing::mirror_array"]
+    dict set spec shapes $shapes
+    dict set spec labels $labels
+    dict set spec ports $ports
+    dict set spec devices $list
+    dict set spec pattern $pattern
+    dict set spec breaks $breaks
+    dict set spec centres $centres
+    dict set spec bbox [bbox_of $shapes]
+    dict set spec ringabout [dict get {none "no guard ring" ptap "a p-tap ring" ntap "an n-well ring" dnw "an n-well ring over deep n-well"} $ring]
+    return $spec
+}
+
+# Sources and drains of an array: the source nets go on buses below the rows, and
+# every other net above them, since a bus serves one side
+proc swing::array_buses {cell sources rail top} {
+    if {$rail in $top} {
+        error "$cell: parameter rail: $rail is a drain or gate net, and the dummies' rail must be a source net or a net of its own"
+    }
+    set bottom {}
+    foreach net [concat $sources [list $rail]] {
+        if {$net ni $top && $net ni $bottom} {
+            lappend bottom $net
+        }
+    }
+    foreach net {B NW} {
+        if {$net in [concat $top $bottom]} {
+            error "$cell: the net $net is the array's [expr {$net eq "B" ? "body" : "deep n-well"}], and no device may take it"
+        }
+    }
+    return $bottom
+}
+
+# A common-centroid array of devices M1, M2, ... in the given finger ratio. Each device
+# has its own drain and gate and all share the source S, unless drains, gates or
+# sources name a net for each device: devices with one gate net share a gate bus, and
+# devices of different source nets stand on diffusions parted by a break. The dummies
+# sit on rail, the first source net unless named.
+proc swing::plan_mirror_array {cell args} {
+    set p [parse_params $cell {
+        {type     enum  {n p}}
+        {ratio    ratio {2 8}}
+        {fingers  int   {2 64}}
+        {finger_w um    {wmin 10}}
+        {l        um    {lmin 20}}
+        {rows     int   {1 8}}
+        {ring     enum  {none ptap ntap dnw}}
+        {drains   names {} {}}
+        {gates    names {} {}}
+        {sources  names {} {}}
+        {rail     names {} {}}
+    } $args]
+    dict with p {}
+    set devices [llength $ratio]
+    set counts [array_units $cell $ratio $fingers]
+    set total [expr {2 * [tcl::mathop::+ {*}$counts]}]
+    if {$total > 512} {
+        error "$cell: parameter ratio: [join $ratio :] at $fingers fingers makes $total fingers, over the greatest allowed, 512"
+    }
+    set drains [device_nets $cell drains $drains $devices D]
+    set gatenets [device_nets $cell gates $gates $devices G]
+    if {[llength $sources]} {
+        set sources [device_nets $cell sources $sources $devices S]
+    } else {
+        set sources [lrepeat $devices S]
+    }
+    if {[llength $rail] > 1} {
+        error "$cell: parameter rail: one net, not [llength $rail]"
+    }
+    if {![llength $rail]} {
+        set rail [lindex $sources 0]
+    }
+    set top [unique [concat $drains $gatenets]]
+    foreach net $sources drain $drains {
+        if {$net eq $drain} {
+            error "$cell: parameter sources: a device has $net as both drain and source"
+        }
+    }
+    set bottom [array_buses $cell $sources $rail $top]
+
+    set terminals {}
+    set gatemap {}
+    set units {}
+    for {set k 1} {$k <= $devices} {incr k} {
+        set source [lindex $sources $k-1]
+        dict set terminals M$k [list [lindex $drains $k-1] $source]
+        dict set gatemap M$k [list [lindex $gatenets $k-1] top]
+        lappend units [list [list M$k M$k] [list $source [lindex $drains $k-1] $source]]
+    }
+    set plan [plan_unit_array [dict create cell $cell type $type l $l w $finger_w \
+        rows $rows ring $ring units $units counts $counts \
+        terminals $terminals gates $gatemap bottom $bottom top $top rail $rail]]
+
+    set model [device $type model]
+    set shared ""
+    if {[llength [unique $sources]] > 1} {
+        set breaks [llength [dict get $plan breaks]]
+        set shared ", [llength [unique $sources]] source nets, [expr {$breaks ? "$breaks diffusion [expr {$breaks == 1 ? "break" : "breaks"}] a row" : "no diffusion break"}]"
+    }
+    dict set plan about "common-centroid [join $ratio :] array of $model, $fingers fingers of $finger_w um at L $l um for each part of the ratio, $rows rows$shared, [dict get $plan ringabout]"
+    dict set plan generator "swing::mirror_array"
+    return $plan
 }
 
 proc swing::mirror_array {cell args} {
     return [build [plan_mirror_array $cell {*}$args]]
+}
+
+# A common-centroid array of cascode stacks. Stack k is a mirror device Mk, whose
+# fingers in the given ratio share the gate G, under its cascode Ck at multiple times
+# its W/L, whose fingers share the gate GC. The unit is one block of a cascode stack
+# (two mirror fingers around 2 * multiple cascode fingers, sources at both ends), so
+# the node Xk between Mk and Ck stays inside each block's diffusion and needs one bus
+# for the whole stack. Drains and sources may be named a stack; stacks of different
+# source nets are parted by a diffusion break.
+proc swing::plan_cascode_array {cell args} {
+    set p [parse_params $cell {
+        {type     enum  {n p}}
+        {cascode  enum  {same n p} same}
+        {ratio    ratio {2 8}}
+        {fingers  int   {2 64}}
+        {finger_w um    {wmin 10}}
+        {l        um    {lmin 20}}
+        {multiple int   {1 8}}
+        {rows     int   {1 8}}
+        {ring     enum  {none ptap ntap dnw}}
+        {drains   names {} {}}
+        {sources  names {} {}}
+        {rail     names {} {}}
+    } $args]
+    dict with p {}
+    if {$cascode ne "same" && $cascode ne $type} {
+        set article [dict get {n an p a} $cascode]
+        error "$cell: parameter cascode: $article ${cascode}fet cascode cannot stand on the diffusion of ${type}fet mirror devices, and a stack shares one diffusion"
+    }
+    if {$fingers % 2} {
+        error "$cell: parameter fingers: $fingers is odd, and a block of the stack holds two mirror fingers"
+    }
+    set devices [llength $ratio]
+    set counts [array_units $cell $ratio $fingers]
+    set total [expr {2 * (1 + $multiple) * [tcl::mathop::+ {*}$counts]}]
+    if {$total > 512} {
+        error "$cell: parameter ratio: [join $ratio :] at $fingers fingers and a cascode of $multiple times makes $total fingers, over the greatest allowed, 512"
+    }
+    set drains [device_nets $cell drains $drains $devices D]
+    set mids [device_nets $cell mids {} $devices X]
+    if {[llength $sources]} {
+        set sources [device_nets $cell sources $sources $devices S]
+    } else {
+        set sources [lrepeat $devices S]
+    }
+    if {[llength $rail] > 1} {
+        error "$cell: parameter rail: one net, not [llength $rail]"
+    }
+    if {![llength $rail]} {
+        set rail [lindex $sources 0]
+    }
+    foreach net [concat $drains $sources] {
+        if {$net in $mids || $net eq "GC"} {
+            error "$cell: the net $net is the node under a cascode or the cascodes' gate, and no drain or source may take it"
+        }
+    }
+    foreach net $sources drain $drains {
+        if {$net eq $drain || $net eq "G"} {
+            error "$cell: parameter sources: $net is also the [expr {$net eq "G" ? "mirror gate" : "drain of its stack"}]"
+        }
+    }
+    set top [unique [concat $drains G GC $mids]]
+    set bottom [array_buses $cell $sources $rail $top]
+
+    set terminals {}
+    set gatemap {}
+    set units {}
+    for {set k 1} {$k <= $devices} {incr k} {
+        set source [lindex $sources $k-1]
+        set mid [lindex $mids $k-1]
+        dict set terminals M$k [list $mid $source]
+        dict set terminals C$k [list [lindex $drains $k-1] $mid]
+        dict set gatemap M$k {G top}
+        dict set gatemap C$k {GC top}
+        set block [string map [list M M$k C C$k] [stack_sequence 2 $multiple]]
+        set regions [region_nets $block [dict create M$k [dict get $terminals M$k] C$k [dict get $terminals C$k]]]
+        lappend units [list $block $regions]
+    }
+    set plan [plan_unit_array [dict create cell $cell type $type l $l w $finger_w \
+        rows $rows ring $ring units $units counts $counts \
+        terminals $terminals gates $gatemap bottom $bottom top $top rail $rail]]
+
+    set model [device $type model]
+    set shared ""
+    if {[llength [unique $sources]] > 1} {
+        set breaks [llength [dict get $plan breaks]]
+        set shared ", [llength [unique $sources]] source nets, [expr {$breaks ? "$breaks diffusion [expr {$breaks == 1 ? "break" : "breaks"}] a row" : "no diffusion break"}]"
+    }
+    dict set plan about "common-centroid [join $ratio :] array of cascode stacks of $model, $fingers mirror fingers of $finger_w um at L $l um for each part of the ratio under cascodes of $multiple times their W/L, $rows rows$shared, [dict get $plan ringabout]"
+    dict set plan generator "swing::cascode_array"
+    return $plan
+}
+
+proc swing::cascode_array {cell args} {
+    return [build [plan_cascode_array $cell {*}$args]]
 }

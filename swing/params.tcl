@@ -8,6 +8,7 @@
 #   um    {least greatest}   a length in um on the manufacturing grid;
 #                            a least of "lmin" or "wmin" is the device's own
 #   name  {}                 a net name: a letter, then letters, digits or underscores
+#   names {}                 a list of such net names, which may be empty
 # A parameter is required unless its entry gives a default as a fourth element, which
 # is checked as a given value would be. The first fault found stops the cell with a
 # message that names the cell and the parameter.
@@ -123,6 +124,17 @@ proc swing::check_value {cell name kind limits value values} {
         name {
             if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
                 error "$cell: parameter $name: \"$value\" is not a net name (a letter, then letters, digits or underscores)"
+            }
+            return $value
+        }
+        names {
+            if {[catch {llength $value}]} {
+                error "$cell: parameter $name: \"$value\" is not a list of net names"
+            }
+            foreach net $value {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                    error "$cell: parameter $name: \"$net\" is not a net name (a letter, then letters, digits or underscores)"
+                }
             }
             return $value
         }

@@ -10,7 +10,8 @@
 
 # Plan a row. The spec dict holds:
 #   cell type l w          name, n or p, gate length and finger width in um
-#   sequence regions       finger devices (DUM for a dummy) and region nets
+#   sequence regions       finger devices (DUM for a dummy, | for a diffusion break)
+#                          and region nets, two of them at each break
 #   gates                  device -> {net side}, side bottom or top (not for dummies)
 #   bottom top             region nets on the buses below and above, from the row out
 #   body rail ports        body net, the dummies' rail net, port order
@@ -51,35 +52,82 @@ proc swing::plan_row {spec} {
     set step [expr {2 * [rulenm grid]}]
     set inner [expr {$cut + (($inner - $cut + $step - 1) / $step) * $step}]
     set outer [expr {[rulenm licon.5c] + $cut + $gatespace}]
+    # A region at a diffusion break keeps its strap as far from the gate as an inner
+    # region does, since the finger beside it may carry a gate pad
+    set edge [expr {max($gatespace, ($inner - $cut) / 2)}]
+    set broken [expr {$edge + $cut + [rulenm licon.5c]}]
 
+    # A "|" in the sequence is a diffusion break. The regions on either side of it
+    # end one diffusion and start the next, difftap.3 apart, and each region has its
+    # own net in regions.
+    set breaks {}
+    set plain {}
+    foreach item $sequence {
+        if {$item eq "|"} {
+            if {![llength $plain] || [lindex $breaks end] == [llength $plain]} {
+                error "$cell: a diffusion break must stand between two fingers"
+            }
+            lappend breaks [llength $plain]
+        } else {
+            lappend plain $item
+        }
+    }
+    set sequence $plain
     set count [llength $sequence]
-    if {[llength $regions] != $count + 1} {
-        error "$cell: [llength $regions] regions for $count fingers"
+    if {[llength $breaks] && [lindex $breaks end] == $count} {
+        error "$cell: a diffusion break must stand between two fingers"
+    }
+    if {[llength $regions] != $count + 1 + [llength $breaks]} {
+        error "$cell: [llength $regions] regions for $count fingers and [llength $breaks] diffusion breaks"
     }
 
-    # Finger and region positions along x
+    # Finger and region positions along x. Each region is the first or the last of
+    # the row, one before or after a break, or an inner one between two fingers.
     set x 0
     set regionx {}
+    set kinds {}
     set gatex {}
+    set lefts {}
+    set diffx {}
+    set start 0
     for {set i 0} {$i <= $count} {incr i} {
-        set width [expr {($i == 0 || $i == $count) ? $outer : $inner}]
-        lappend regionx [list $x [expr {$x + $width}]]
-        set x [expr {$x + $width}]
+        if {$i in $breaks} {
+            lappend regionx [list $x [expr {$x + $broken}]]
+            lappend kinds before
+            set x [expr {$x + $broken}]
+            lappend diffx [list $start $x]
+            set x [expr {$x + [rulenm difftap.3]}]
+            set start $x
+            lappend regionx [list $x [expr {$x + $broken}]]
+            lappend kinds after
+            set x [expr {$x + $broken}]
+        } else {
+            set width [expr {($i == 0 || $i == $count) ? $outer : $inner}]
+            lappend regionx [list $x [expr {$x + $width}]]
+            lappend kinds [expr {$i == 0 ? "first" : ($i == $count ? "last" : "inner")}]
+            set x [expr {$x + $width}]
+        }
         if {$i < $count} {
+            lappend lefts [expr {[llength $regionx] - 1}]
             lappend gatex [list $x [expr {$x + $L}]]
             set x [expr {$x + $L}]
         }
     }
     set length $x
+    lappend diffx [list $start $x]
 
     # Contact strips, one cut wide, inside each region
     set contacts {}
-    for {set i 0} {$i <= $count} {incr i} {
-        lassign [lindex $regionx $i] x0 x1
-        if {$i == 0} {
+    foreach span $regionx kind $kinds {
+        lassign $span x0 x1
+        if {$kind eq "first"} {
             set c0 [expr {$x1 - $gatespace - $cut}]
-        } elseif {$i == $count} {
+        } elseif {$kind eq "last"} {
             set c0 [expr {$x0 + $gatespace}]
+        } elseif {$kind eq "after"} {
+            set c0 [expr {$x1 - $edge - $cut}]
+        } elseif {$kind eq "before"} {
+            set c0 [expr {$x0 + $edge}]
         } else {
             set c0 [expr {$x0 + ($x1 - $x0 - $cut) / 2}]
         }
@@ -111,13 +159,14 @@ proc swing::plan_row {spec} {
     set diffc [device $type diffc]
     set shapes {}
     set labels {}
-    lappend shapes [list $diff 0 0 $length $W]
+    foreach span $diffx {
+        lappend shapes [list $diff [lindex $span 0] 0 [lindex $span 1] $W]
+    }
 
     # Source and drain straps
     set stripes [dict create]
-    for {set i 0} {$i <= $count} {incr i} {
-        set net [lindex $regions $i]
-        lassign [lindex $contacts $i] c0 c1
+    foreach net $regions span $contacts {
+        lassign $span c0 c1
         if {![dict exists $busy $net]} {
             error "$cell: region net $net has no bus"
         }
@@ -140,8 +189,9 @@ proc swing::plan_row {spec} {
         lassign [lindex $gatex $i] g0 g1
         set p0 [expr {$g0 + (($g1 - $g0 - $cut) / 2 / 5) * 5}]
         set p1 [expr {$p0 + $cut}]
-        set left [lindex $regions $i]
-        set right [lindex $regions [expr {$i + 1}]]
+        set here [lindex $lefts $i]
+        set left [lindex $regions $here]
+        set right [lindex $regions [expr {$here + 1}]]
         lappend fingers [list $device $left $right]
 
         if {$device eq "DUM"} {
@@ -165,7 +215,7 @@ proc swing::plan_row {spec} {
             # tall as the pad, because at short L a narrower one leaves a notch between
             # strap and pad under the li spacing.
             lappend shapes [list poly $pad0 [expr {$yc - $barheight / 2}] $pad1 [expr {$yc + $barheight / 2}]]
-            set outer_region [expr {$i < $count / 2 ? $i : $i + 1}]
+            set outer_region [expr {$i < $count / 2 ? $here : $here + 1}]
             if {[lindex $regions $outer_region] ne $rail || $rail ni $bottom} {
                 error "$cell: dummy at finger $i does not sit beside its rail $rail on a bottom bus"
             }

@@ -326,21 +326,33 @@ proc swing::find_ring {rects point} {
     return {missing {}}
 }
 
-# What a cell of the grid must carry: {ring net dummy_rows end_dummies}. The
-# dummies of every primitive sit on the source rail S.
+# The net that a cell's dummies sit on: S, or in an array the rail that the grid
+# names, else the first source net it names
+proc swing::dummy_rail {primitive parameters} {
+    if {$primitive in {mirror_array cascode_array}} {
+        foreach key {rail sources} {
+            if {[dict exists $parameters $key] && [llength [dict get $parameters $key]]} {
+                return [lindex [dict get $parameters $key] 0]
+            }
+        }
+    }
+    return S
+}
+
+# What a cell of the grid must carry: {ring net dummy_rows end_dummies}
 proc swing::structure_rules {cell primitive parameters} {
     switch -- $primitive {
         pair - cascode_stack {
             return {none {} 0 1}
         }
-        mirror_array - device_row {
-            set name [dict get {mirror_array "mirror array" device_row "device row"} $primitive]
+        mirror_array - cascode_array - device_row {
+            set name [dict get {mirror_array "mirror array" cascode_array "array of cascode stacks" device_row "device row"} $primitive]
             if {![dict exists $parameters ring]} {
                 error "$cell: the grid gives no ring for the $name"
             }
             set ring [dict get $parameters ring]
             set net [expr {$ring eq "dnw" ? "NW" : "B"}]
-            return [list $ring $net [expr {$primitive eq "mirror_array"}] 1]
+            return [list $ring $net [expr {$primitive ne "device_row"}] 1]
         }
         mos_decap {
             if {![dict exists $parameters type]} {
@@ -414,7 +426,7 @@ proc swing::check_cell {cell primitive parameters mag_dir work_dir} {
         extract no all
         extract all
         set devices [read_ext_devices [file join $work_dir $cell.ext]]
-        lappend findings {*}[dummy_findings [device_rows $devices] S $dummy_rows]
+        lappend findings {*}[dummy_findings [device_rows $devices] [dummy_rail $primitive $parameters] $dummy_rows]
     }
 
     # A decap is placed over device arrays, so it may hold nothing below metal 3

@@ -30,8 +30,9 @@ exit 0
 }
 
 # Run the session of a case in a folder of its own, once, and keep what it printed
-proc session {case cell parameters {primitive pair}} {
-    global root magicrc scratch env outputs session_script
+proc session {case cell parameters {primitive pair} {template session_script}} {
+    global root magicrc scratch env outputs
+    upvar #0 $template session_script
     if {[info exists outputs($case)]} {
         return $outputs($case)
     }
@@ -149,6 +150,46 @@ foreach {case primitive cell parameters message} {
     test magic-bad-$name-nothing-saved {} -body {
         set output [session $case $cell $parameters $primitive]
         list [string match "*drc total*" $output] {*}[built $case $cell]
+    } -result {0 0 0}
+}
+
+# Refused arrays of cascode stacks. This session goes on past the refusal to ask
+# whether the cell was left in memory.
+set refusal_script {package require swing
+swing::output @DIR@ @DIR@
+if {[catch {swing::@PRIMITIVE@ @CELL@ @PARAMETERS@} message]} {
+    puts "refused: $message"
+}
+puts "loaded: [expr {{@CELL@} in [cellname list allcells]}]"
+exit 0
+}
+
+set stacks_parameters {type n ratio 1:1 fingers 4 finger_w 4 l 4 multiple 1 rows 2 ring ptap}
+
+proc stacks_state {case parameters} {
+    set output [session $case stacks_magic $parameters cascode_array refusal_script]
+    set loaded [lindex [regexp -inline -line {^loaded: (\d)$} $output] 1]
+    list $loaded {*}[built $case stacks_magic]
+}
+
+test magic-stacks-good-saved {} -body {
+    stacks_state stacks_good $stacks_parameters
+} -result {1 1 1}
+
+foreach {case changes message} {
+    stacks_cascode {cascode p} {stacks_magic: parameter cascode: a pfet cascode cannot stand on*}
+    stacks_place   {fingers 2} {stacks_magic: parameter ratio: devices 1, 2 have an odd number of units*}
+} {
+    set name [string map {_ -} $case]
+    set parameters [dict merge $stacks_parameters $changes]
+
+    test magic-$name-message {} -body {
+        set output [session $case stacks_magic $parameters cascode_array refusal_script]
+        lindex [regexp -inline -line {^refused: .*$} $output] 0
+    } -match glob -result "refused: $message"
+
+    test magic-$name-nothing-saved {} -body {
+        stacks_state $case $parameters
     } -result {0 0 0}
 }
 

@@ -192,4 +192,23 @@ foreach {label entry message} {
     } -returnCodes error -result "cell_t: $message"
 }
 
+# Net name lists
+set nets {{nets names {} {}}}
+
+test params-names-empty {} -body {
+    list [swing::parse_params cell_t $nets {}] [swing::parse_params cell_t $nets {nets {}}]
+} -result {{nets {}} {nets {}}}
+
+test params-names-two {} -body {
+    swing::parse_params cell_t $nets {nets {VDD out_2}}
+} -result {nets {VDD out_2}}
+
+test params-names-garbled {} -body {
+    swing::parse_params cell_t $nets [list nets "A \{B"]
+} -returnCodes error -result "cell_t: parameter nets: \"A \{B\" is not a list of net names"
+
+test params-names-digit-first {} -body {
+    swing::parse_params cell_t $nets {nets {A 2B}}
+} -returnCodes error -result {cell_t: parameter nets: "2B" is not a net name (a letter, then letters, digits or underscores)}
+
 cleanupTests

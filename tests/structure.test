@@ -262,6 +262,38 @@ test ring-of-other-kind {} -body {
     findings other_kind ring_p {} {ring_p guard_ring {kind ntap net VSS width 10 height 6}}
 } -result {{ring_p: no n-well ring around the middle of the cell}}
 
+# Arrays of cascode stacks and arrays of two source nets, whose rows break their
+# diffusion and whose dummies sit on the first source net the grid names
+test stacks-clean-copy {} -body {
+    findings stacks_clean stacks_n_1_1 {}
+} -result {}
+
+test stacks-ring-removed {} -body {
+    findings stacks_ring_removed stacks_n_1_1 $erase_ring
+} -result {{stacks_n_1_1: no p-tap ring around the devices}}
+
+test stacks-dummy-row-removed {} -body {
+    findings stacks_dummy_row_removed stacks_n_1_1 $erase_bottom_row
+} -result {{stacks_n_1_1: no dummy row at the bottom: the bottom finger row holds devices}}
+
+test stacks-end-dummy-removed {} -body {
+    findings stacks_end_dummy_removed stacks_n_1_1 $erase_end_dummy
+} -result {{stacks_n_1_1: finger row 2 has no end dummy on the left}}
+
+test split-p-end-dummy-removed {} -body {
+    findings split_end_dummy_removed mirror_p_1_1_split [edit p $end_dummy_erase {@ROW@ 2 @SIDE@ right}]
+} -result {{mirror_p_1_1_split: finger row 3 has no end dummy on the right}}
+
+# A grid line that names R first puts the dummies on R, where none of them is
+test stacks-rail-from-grid {} -body {
+    set entry [entry stacks_n_1_1]
+    set parameters [lindex $entry 2]
+    dict set parameters sources {R S}
+    set found [findings stacks_rail stacks_n_1_1 {} [list stacks_n_1_1 cascode_array $parameters]]
+    list [expr {"stacks_n_1_1: no dummy row at the bottom: the bottom finger row holds devices" in $found}] \
+        [expr {"stacks_n_1_1: finger row 2 has no end dummy on the left" in $found}]
+} -result {1 1}
+
 # Device rows and MOS decaps. A one-finger row ends on its drain at the left, so its
 # left end dummy sits between the drain and the rail.
 test row-clean-copy {} -body {

@@ -251,6 +251,31 @@ test structure_rules-array {} -body {
     list [swing::structure_rules m mirror_array {ring ptap}] [swing::structure_rules m mirror_array {ring dnw}]
 } -result {{ptap B 1 1} {dnw NW 1 1}}
 
+test structure_rules-cascode-array {} -body {
+    list [swing::structure_rules c cascode_array {ring ntap}] [swing::structure_rules c cascode_array {ring none}]
+} -result {{ntap B 1 1} {none B 1 1}}
+
+test structure_rules-cascode-array-without-ring {} -body {
+    swing::structure_rules c cascode_array {type n}
+} -returnCodes error -result {c: the grid gives no ring for the array of cascode stacks}
+
+# The dummies' net: the rail, else the first source, else S
+test dummy_rail-rail-given {} -body {
+    list [swing::dummy_rail mirror_array {rail X sources {R S}}] [swing::dummy_rail cascode_array {sources {R S} rail Y}]
+} -result {X Y}
+
+test dummy_rail-sources-only {} -body {
+    list [swing::dummy_rail mirror_array {sources {R S}}] [swing::dummy_rail cascode_array {sources {S R} rail {}}]
+} -result {R S}
+
+test dummy_rail-neither {} -body {
+    list [swing::dummy_rail mirror_array {ring ptap}] [swing::dummy_rail cascode_array {sources {}}]
+} -result {S S}
+
+test dummy_rail-other-primitive {} -body {
+    swing::dummy_rail device_row {rail X sources {R S}}
+} -result S
+
 test structure_rules-ring {} -body {
     swing::structure_rules r guard_ring {kind ntap net VDD}
 } -result {ntap VDD 0 0}

@@ -55,6 +55,7 @@ swing::output ./mag ./spice
 swing::pair pair_n_f4_l4 type n fingers 4 finger_w 4 l 4 pattern ABBA
 swing::cascode_stack stack_n_unit type n fingers 8 finger_w 4 l 4 multiple 2
 swing::mirror_array mirror_n_1_4 type n ratio 1:4 fingers 4 finger_w 4 l 4 rows 2 ring ptap
+swing::cascode_array stacks_n_1_1 type n ratio 1:1 fingers 4 finger_w 4 l 4 multiple 1 rows 2 ring ptap sources {S R}
 swing::guard_ring ring_n_dnw kind dnw net VDD width 10 height 6
 swing::resistor_array res_xp_4s segments 4 l 2.03 connect series dummy B
 swing::mim_decap decap_4u columns 2 rows 2 w 30 l 30
@@ -70,7 +71,8 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 |---|---|---|
 | `swing::pair` | two devices with a shared source, interdigitated on one diffusion (ABBA or ABAB), an end dummy at each end | DA DB GA GB S B |
 | `swing::cascode_stack` | a mirror device and its cascode in series on one diffusion, the cascode at a whole multiple of the mirror's W/L | D GC MID G S B |
-| `swing::mirror_array` | a common-centroid array of devices M1, M2, ... in a finger ratio, folded into rows with a dummy row below and above and an end dummy at each row end, the rows joined by metal 2 trunks, with an optional guard ring | D1 ... Dn G1 ... Gn S B, and NW with a deep n-well ring |
+| `swing::mirror_array` | a common-centroid array of devices M1, M2, ... in a finger ratio, folded into rows with a dummy row below and above and an end dummy at each row end, the rows joined by metal 2 trunks, with an optional guard ring | D1 ... Dn G1 ... Gn S B, and NW with a deep n-well ring; named drains, gates and sources take the place of D, G and S |
+| `swing::cascode_array` | a common-centroid array of cascode stacks, mirror device Mk under cascode Ck on one diffusion, laid out as the mirror array is | D1 ... Dn G GC X1 ... Xn S B, with named drains and sources in place of D and S |
 | `swing::guard_ring` | a p-tap ring, an n-well ring with n-taps, or that n-well ring over the edge of a deep n-well that fills the inside | the ring's net |
 | `swing::resistor_array` | sky130_fd_pr__res_xhigh_po segments joined in series or in parallel by metal 1 straps, a dummy segment at each end, a p-tap ring on B | R0 R1 B, and the dummies' net when it is not B |
 | `swing::mim_decap` | a grid of sky130_fd_pr__cap_mim_m3_1 units on one metal 3 plate under one metal 4 plate, with nothing below metal 3 | TOP (metal 4) BOT (metal 3) |
@@ -80,12 +82,15 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 | Parameter | Meaning |
 |---|---|
 | type | n (sky130_fd_pr__nfet_01v8) or p (sky130_fd_pr__pfet_01v8) |
-| fingers | fingers a device (pair), of the mirror device (stack), or of a device of ratio 1 (array), even, 2 to 64; fingers of the device (row) or a row (MOS decap), 1 to 64 |
+| fingers | fingers a device (pair), of the mirror device (stack), or of a device of ratio 1 (array, and its mirror device in an array of stacks), even, 2 to 64; fingers of the device (row) or a row (MOS decap), 1 to 64 |
 | finger_w | width of one finger in um, 0.42 to 10, or to 26.5 in a MOS decap, the widest that stays within the latch-up distance of a tap |
 | l | gate length in um, from the device minimum (0.15 nfet, 0.35 pfet) to 20 |
 | pattern | ABBA or ABAB (pair) |
-| multiple | the cascode's W/L over the mirror device's, 1 to 8 (stack) |
-| ratio | finger ratio of the devices, 2 to 8 whole parts joined by colons, such as 1:1:4:1 (array) |
+| multiple | the cascode's W/L over the mirror device's, 1 to 8 (stack, array of stacks) |
+| drains, gates, sources | a net for each device, in ratio order (array; drains and sources in an array of stacks); devices on one gate net share one gate bus, and devices on different source nets stand on diffusions parted by a break |
+| rail | the net of the dummies, the first source net when not given (array, array of stacks) |
+| cascode | same, n or p (array of stacks); a cascode of the other type is refused, because a stack shares one diffusion |
+| ratio | finger ratio of the devices, 2 to 8 whole parts joined by colons, such as 1:1:4:1 (array, array of stacks) |
 | rows | device rows, 1 to 8, which the array's two-finger units must fill evenly (array); rows of fingers, 1 to 8 (MOS decap) |
 | ring | none, ptap or dnw for an nfet, none or ntap for a pfet (array, row) |
 | kind | ptap, ntap or dnw (ring) |
@@ -108,7 +113,10 @@ A mirror array places its devices in units of two fingers around a shared drain,
 gives every unit a twin of the same device at the point reflected through the array's
 centre, so each device's centroid lies on the centre. A ratio that cannot be placed so
 in the given rows stops the cell with a message. Every device has its own drain and
-gate, and all share the source S. The schematic writes one instance a device with all
+gate, and all share the source S, unless the drains, gates or sources name a net for
+each device. An array of cascode stacks places blocks of a stack (two mirror fingers
+around two cascode fingers for each step of multiple) in the same way, and the node
+Xk between a mirror device and its cascode is a port. The schematic writes one instance a device with all
 its fingers in `nf` (w=32 nf=8, never m=), because the kit draws one mismatch sample
 an instance.
 
@@ -136,10 +144,15 @@ paint below metal 3 in a MiM decap, and names the cell in each finding. It reads
 saved cell in its own unit (lambda without a `magscale` line, N/D lambda under
 `magscale N D`), so the result does not depend on which cells Magic saved on the
 10 nm grid or on the order in which they are checked. What a cell must carry comes from its line in
-cells/primitives.txt, never from the drawing code. It exits non-zero on any finding,
-and the faults guard_ring, dummy_row, end_dummy and decap_ring of
-signoff/primitives.toml plant a missing ring and dummy row in a mirror array, a
-missing end dummy in a device row and an opened ring around a MOS decap.
+cells/primitives.txt, never from the drawing code, including the rail of an array's
+dummies. It exits non-zero on any finding, and the faults guard_ring, dummy_row,
+stack_dummy_row, end_dummy and decap_ring of signoff/primitives.toml plant a missing
+ring and dummy row in a mirror array, a missing dummy row in an array of cascode
+stacks, a missing end dummy in a device row and an opened ring around a MOS decap.
+
+`make forms` writes doc/forms.rst, the bounding box and gate fraction of the
+generator's cascoded n and p sets drawn in each array form (doc/primitives.rst,
+Cascode arrays).
 
 signoff's original check leaves out cells with no device, so `make check-original`
 compares the diffusion, tap, poly and metal 1 of the guard rings with every cell of the

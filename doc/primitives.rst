@@ -366,7 +366,11 @@ diffusion ends in a region of one net and starts again 0.27 um further on (difft
 in a region of the other. The regions on each side of a break keep their strap as far
 from the gate as an inner region does, because the finger beside them may carry a gate
 pad. A break goes in at every column boundary where any row changes net, so all rows
-keep one x plan and each unit's twin stays at its reflected place. The dummies sit on
+keep one x plan and each unit's twin stays at its reflected place. No dummy stands at
+a break, so the fingers beside it see a diffusion edge that inner fingers do not.
+Their twins see the same edge, and the extraction carries no stress parameters, so no
+bench would show the effect. The generator's sets are ordered so that they need no
+break (see Cascode arrays). The dummies sit on
 ``rail``, the first source net unless named, and an end dummy beside another source
 net is an instance of its own (XDUM_R in mirror_p_1_1_split), which lvs keeps.
 
@@ -1000,6 +1004,21 @@ counts ran ``signoff run signoff/scratch.toml --only drc,lvs`` on a copy of the
 project with its own grid, first at commit 4798788 and then with the new trunk, and
 the sweep of decap finger counts ran the same way at commit c047b45, followed by
 cells/lef_box.py on its built LEF and GDS.
+The arrays with a source net a device and the arrays of cascode stacks were added at
+commit 4f292fc, where ``signoff run signoff/primitives.toml`` ends in ``SIGNOFF PASS
+primitives`` (drc 50, lvs 100, lef 150, pex 50, spec 13 and faults 8 items). The new
+cells' sizes and areas, the stack_arrays and arrays figures and the three Monte Carlo
+sigmas come from that run's LEF, report.json and spec/values.csv, and the table of
+forms from ``make forms`` on the same commit. The earlier sigmas of 0.504 and 0.541 %
+came from ``signoff sim signoff/primitives.toml matching_stacks --corner tt`` and the
+same for matching_biasgen on the build before the row pitch was evened out, and the
+areas of the arrays as drawn at 3db5192 from the same search over rows run on that
+commit's swing. On the build before the row pitch was evened out, a scratch build of
+the five new cells passed ``signoff run signoff/scratch.toml --only drc,lvs`` before
+they joined the grid. A copy of 4f292fc patched with tests/faults/stack_dummy_row.patch
+passed ``signoff run signoff/primitives.toml --only drc,lvs,spec``, so only ``make
+check-structure`` finds the missing dummy row, as the faults check of the run above
+shows.
 The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.

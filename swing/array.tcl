@@ -434,6 +434,36 @@ proc swing::plan_unit_array {spec} {
     return $spec
 }
 
+# Source nets a device, S for all when none are named, and the dummies' rail, the
+# first source net when none is named
+proc swing::array_sources {cell sources rail devices} {
+    if {[llength $sources]} {
+        set sources [device_nets $cell sources $sources $devices S]
+    } else {
+        set sources [lrepeat $devices S]
+    }
+    if {[llength $rail] > 1} {
+        error "$cell: parameter rail: one net, not [llength $rail]"
+    }
+    if {![llength $rail]} {
+        set rail [lindex $sources 0]
+    }
+    return [list $sources $rail]
+}
+
+# Words on the source nets and breaks of a planned array, for its description
+proc swing::sources_about {plan sources} {
+    set nets [llength [unique $sources]]
+    if {$nets < 2} {
+        return ""
+    }
+    set breaks [llength [dict get $plan breaks]]
+    if {!$breaks} {
+        return ", $nets source nets, no diffusion break"
+    }
+    return ", $nets source nets, $breaks diffusion [expr {$breaks == 1 ? "break" : "breaks"}] a row"
+}
+
 # Sources and drains of an array: the source nets go on buses below the rows, and
 # every other net above them, since a bus serves one side
 proc swing::array_buses {cell sources rail top} {
@@ -482,17 +512,7 @@ proc swing::plan_mirror_array {cell args} {
     }
     set drains [device_nets $cell drains $drains $devices D]
     set gatenets [device_nets $cell gates $gates $devices G]
-    if {[llength $sources]} {
-        set sources [device_nets $cell sources $sources $devices S]
-    } else {
-        set sources [lrepeat $devices S]
-    }
-    if {[llength $rail] > 1} {
-        error "$cell: parameter rail: one net, not [llength $rail]"
-    }
-    if {![llength $rail]} {
-        set rail [lindex $sources 0]
-    }
+    lassign [array_sources $cell $sources $rail $devices] sources rail
     set top [unique [concat $drains $gatenets]]
     foreach net $sources drain $drains {
         if {$net eq $drain} {
@@ -515,11 +535,7 @@ proc swing::plan_mirror_array {cell args} {
         terminals $terminals gates $gatemap bottom $bottom top $top rail $rail]]
 
     set model [device $type model]
-    set shared ""
-    if {[llength [unique $sources]] > 1} {
-        set breaks [llength [dict get $plan breaks]]
-        set shared ", [llength [unique $sources]] source nets, [expr {$breaks ? "$breaks diffusion [expr {$breaks == 1 ? "break" : "breaks"}] a row" : "no diffusion break"}]"
-    }
+    set shared [sources_about $plan $sources]
     dict set plan about "common-centroid [join $ratio :] array of $model, $fingers fingers of $finger_w um at L $l um for each part of the ratio, $rows rows$shared, [dict get $plan ringabout]"
     dict set plan generator "swing::mirror_array"
     return $plan
@@ -567,17 +583,7 @@ proc swing::plan_cascode_array {cell args} {
     }
     set drains [device_nets $cell drains $drains $devices D]
     set mids [device_nets $cell mids {} $devices X]
-    if {[llength $sources]} {
-        set sources [device_nets $cell sources $sources $devices S]
-    } else {
-        set sources [lrepeat $devices S]
-    }
-    if {[llength $rail] > 1} {
-        error "$cell: parameter rail: one net, not [llength $rail]"
-    }
-    if {![llength $rail]} {
-        set rail [lindex $sources 0]
-    }
+    lassign [array_sources $cell $sources $rail $devices] sources rail
     foreach net [concat $drains $sources] {
         if {$net in $mids || $net eq "GC"} {
             error "$cell: the net $net is the node under a cascode or the cascodes' gate, and no drain or source may take it"
@@ -610,11 +616,7 @@ proc swing::plan_cascode_array {cell args} {
         terminals $terminals gates $gatemap bottom $bottom top $top rail $rail]]
 
     set model [device $type model]
-    set shared ""
-    if {[llength [unique $sources]] > 1} {
-        set breaks [llength [dict get $plan breaks]]
-        set shared ", [llength [unique $sources]] source nets, [expr {$breaks ? "$breaks diffusion [expr {$breaks == 1 ? "break" : "breaks"}] a row" : "no diffusion break"}]"
-    }
+    set shared [sources_about $plan $sources]
     dict set plan about "common-centroid [join $ratio :] array of cascode stacks of $model, $fingers mirror fingers of $finger_w um at L $l um for each part of the ratio under cascodes of $multiple times their W/L, $rows rows$shared, [dict get $plan ringabout]"
     dict set plan generator "swing::cascode_array"
     return $plan

@@ -1018,7 +1018,12 @@ the five new cells passed ``signoff run signoff/scratch.toml --only drc,lvs`` be
 they joined the grid. A copy of 4f292fc patched with tests/faults/stack_dummy_row.patch
 passed ``signoff run signoff/primitives.toml --only drc,lvs,spec``, so only ``make
 check-structure`` finds the missing dummy row, as the faults check of the run above
-shows.
+shows. A scratch build at commit 11b7813 drew the new arrays at the least sizes, all
+with finger_w 0.42 and the device's least length and two source nets or more: arrays
+of stacks at multiple 1 (n and p) and 8 (n, no ring, drain on G), a 2:2 array of
+stacks in a dnw ring, and arrays with a source net a device (n, p with three source
+nets and the dummies on a net of their own, and n at L 0.5). All seven passed
+``signoff run signoff/scratch.toml --only drc,lvs`` and ``make check-structure``.
 The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.

@@ -70,12 +70,13 @@ analysis:
 	tclsh blocks/biasgen/analysis.tcl report build/analysis/devices.table build/analysis/core_tt.txt \
 		build/analysis/core_mismatch_tt.txt doc/analysis.rst
 
-# The three-variant bench at every locked corner, then its runs file, doc/variants.rst
-# from it and the committed device table, and the plot of the sink currents
+# The three-variant bench in its full form at every locked corner, then its runs file,
+# doc/variants.rst from it and the committed device table, and the plot of the sink
+# currents
 VARIANT_RUNS := build/signoff/biasgen.sim.variants/spec/variants
 variants:
 	mkdir -p build
-	signoff sim signoff/biasgen.toml variants -j 2 > build/variants.log 2>&1 || { tail -5 build/variants.log; exit 1; }
+	signoff sim signoff/biasgen.toml variants -D form=full -j 2 > build/variants.log 2>&1 || { tail -5 build/variants.log; exit 1; }
 	tclsh blocks/biasgen/analysis.tcl runs $(VARIANT_RUNS) tests/cases/analysis/variants.txt
 	tclsh blocks/biasgen/analysis.tcl variants tests/cases/analysis/devices.table \
 		tests/cases/analysis/variants.txt variants_sink.png doc/variants.rst

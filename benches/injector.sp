@@ -24,11 +24,17 @@ XMS4R kick4 st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 .nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
 .options method=gear
 
+* bench form
+* The entry form of [vars] in signoff/biasgen.toml picks benches/forms/short.sp or
+* full.sp, which set these lengths.
+.csparam powerup_stop={powerup_stop}
+.csparam powerup_step={powerup_step}
+
 .control
 set num_threads=1
 
 * power-up from 0 V, then the operating point from its last point
-tran 10n 20u 0 20n uic
+tran 10n $&powerup_stop 0 $&powerup_step uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]
 let rm = v(xdut.rm)[last]

@@ -1,11 +1,13 @@
 High-swing bias generator: change of both outputs over VDD from 1.62 V to 1.98 V
 
 * supplies
-* VDD rises from 0 V over {rise}, holds, falls to 1.62 V over 0.5 ms and rises
-* slowly to 1.98 V over 1 ms. A DC sweep of VDD stalls and can land on the false
-* xhigh_po solution, so the sweep is this slow transient from the started state.
-.param rise=1u
-Vdd vdd 0 dc {vdd} pwl(0 0 {rise} {vdd} {rise + 19u} {vdd} {rise + 519u} 1.62 {rise + 1.519m} 1.98)
+* VDD rises from 0 V over 1 us, holds until 20 us, falls to 1.62 V over line_fall
+* and rises slowly to 1.98 V over line_ramp. A DC sweep of VDD stalls and can land
+* on the false xhigh_po solution, so the sweep is this slow transient from the
+* started state. The line run starts at VDD, with no rise.
+.param ramp_from=0
+Vdd vdd 0 dc {vdd} pwl(0 {ramp_from * vdd} 1u {vdd} 20u {vdd} {20u + line_fall} 1.62
++ {20u + line_fall + line_ramp} 1.98)
 
 * device under test, outputs held at 0.9 V
 Xdut vdd 0 isnk isrc biasgen
@@ -17,19 +19,27 @@ Vsrc isrc 0 dc 0.9 ac 0
 * false solution at large voltages, which Newton steps from rough nodesets reach at
 * some corners. Every operating point therefore starts from nodesets taken at the
 * end of a power-up transient. A transient that starts VDD from 0 V needs no
-* operating point and runs with uic, because on a finger-level netlist the one
-* solved before the line ramp reached the xhigh_po overflow, and any ngspice
-* error voids a signoff run.
+* operating point and runs with uic, because on a finger-level netlist one solved
+* with VDD at 0 V reached the xhigh_po overflow, and any ngspice error voids a
+* signoff run.
 .param ns_rs=0 ns_rm=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
 .nodeset v(xdut.rs)={ns_rs} v(xdut.rm)={ns_rm} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
 .nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
 .options method=gear
 
+* bench form
+* The entry form of [vars] in signoff/biasgen.toml picks benches/forms/short.sp or
+* full.sp, which set these lengths.
+.csparam powerup_stop={powerup_stop}
+.csparam powerup_step={powerup_step}
+.csparam line_fall={line_fall}
+.csparam line_ramp={line_ramp}
+
 .control
 set num_threads=1
 
 * power-up from 0 V, then the operating point from its last point
-tran 10n 20u 0 20n uic
+tran 10n $&powerup_stop 0 $&powerup_step uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]
 let rm = v(xdut.rm)[last]
@@ -74,17 +84,20 @@ let isrc_ua = abs(i(vsrc)) * 1e6
 echo "isnk_ua = $&isnk_ua"
 echo "isrc_ua = $&isrc_ua"
 
-* the whole supply waveform again from 0 V, saved over its rising part from
-* 1.62 V at 919 us to 1.98 V at 1.919 ms
-* The ramp's 2 us steps cannot follow a 1 us power-up. Under them the generator
-* with the quarter-diode fault stayed off for over 0.9 ms at ss_res_low, where the
-* startup bench's 5 ns steps start it in 1.2 us, so this run powers up over
-* 400 us, and the injectors start it as in the startup bench's slow start. The
-* fall to 1.62 V keeps its 0.5 ms, because a faster fall leaves a displacement
-* current in the first points of the ramp.
-alterparam rise = 400u
+* the supply waveform again from the started state, saved over its rising part
+* The run's operating point is the op above, solved again at VDD from the same
+* nodesets. A run that powered up from 0 V again, under the ramp's 2 us steps, at
+* times left the started state for the xhigh_po model's false solution on the
+* finger-level netlist (ss_cold_low or ff_res_high, as the step sequence fell).
+* The fall to 1.62 V is slow, because a fast fall leaves a displacement current
+* in the first points of the ramp.
+alterparam ramp_from = 1
 reset
-tran 1u 1.919m 919u 2u uic
+let ramp_start = 20u + line_fall
+let ramp_stop = ramp_start + line_ramp
+let ramp_middle = ramp_start + line_ramp / 2
+set ramp_middle = "$&ramp_middle"
+tran 1u $&ramp_stop $&ramp_start 2u
 if vecmin(v(xdut.rs)) < 0 or vecmax(v(xdut.rs)) > 0.3
   echo "guard: RS outside 0 to 0.3 V, a false solution"
   quit 1
@@ -103,8 +116,8 @@ if vecmin(abs(i(vsnk))) < 0.1u or vecmin(abs(i(vsrc))) < 0.1u
 end
 let sink = abs(i(vsnk))
 let source = abs(i(vsrc))
-meas tran sink_1v8 find sink at=1.419m
-meas tran source_1v8 find source at=1.419m
+meas tran sink_1v8 find sink at=$ramp_middle
+meas tran source_1v8 find source at=$ramp_middle
 
 * ringing check
 * A step-to-step jump over 1 % of the 1.8 V current voids the run, as in the

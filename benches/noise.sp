@@ -73,9 +73,9 @@ Rsrc qsrc 0 1e12
 * false solution at large voltages, which Newton steps from rough nodesets reach at
 * some corners. The operating point therefore starts from nodesets taken at the
 * end of a power-up transient. A transient that starts VDD from 0 V needs no
-* operating point and runs with uic, because on a finger-level netlist the one
-* solved before the line ramp reached the xhigh_po overflow, and any ngspice
-* error voids a signoff run.
+* operating point and runs with uic, because on a finger-level netlist one solved
+* with VDD at 0 V reached the xhigh_po overflow, and any ngspice error voids a
+* signoff run.
 .param ns_rs=0 ns_rm=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
 .nodeset v(xdut.rs)={ns_rs} v(xdut.rm)={ns_rm} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
 .nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
@@ -85,12 +85,21 @@ Rsrc qsrc 0 1e12
 * equilibrium, and that relaxation alone is larger than the figure.
 .option method=gear reltol=1e-4
 
+* bench form
+* The entry form of [vars] in signoff/biasgen.toml picks benches/forms/short.sp or
+* full.sp, which set these lengths.
+.csparam powerup_stop={powerup_stop}
+.csparam powerup_step={powerup_step}
+.csparam noise_step={noise_step}
+.csparam noise_first={noise_first}
+.csparam noise_more={noise_more}
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.rs) v(xdut.rm) v(xdut.vbn) v(xdut.vcn) v(xdut.vbp) v(xdut.vcp) v(xdut.st) i(vsnk) i(vsrc) v(qsnk) v(qsrc)
 
 * power-up from 0 V, then the operating point from its last point
-tran 10n 20u 0 20n uic
+tran 10n $&powerup_stop 0 $&powerup_step uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]
 let rm = v(xdut.rm)[last]
@@ -141,10 +150,12 @@ let source_dc = i(vsrc)
 
 * clock run
 * A run is settled when the period averages of its last 0.5 us (25 periods) lie
-* within 0.01 % of the DC current of each other, a hundredth of the limit. ngspice cannot continue
-* a transient, so an unsettled run is repeated longer, at most twice.
-foreach run_end 3u 4.5u 6u
-  tran 100p $run_end 0 100p
+* within 0.01 % of the DC current of each other, a hundredth of the limit. ngspice
+* cannot continue a transient, so an unsettled run is repeated, noise_more longer
+* each time, at most twice.
+foreach retry 0 1 2
+  let run_end = noise_first + $retry * noise_more
+  tran $&noise_step $&run_end 0 $&noise_step
 
   * the same guard over the transient
   if vecmin(v(xdut.rs)) < 0 or vecmax(v(xdut.rs)) > 0.3
@@ -160,15 +171,16 @@ foreach run_end 3u 4.5u 6u
     quit 1
   end
 
-  * period averages, 200 points of 100 ps a period
+  * period averages, 20 ns / noise_step points a period
   linearize v(qsnk) v(qsrc)
-  let periods = floor((length(time) - 1) / 200)
+  let points = floor(20n / noise_step + 0.5)
+  let periods = floor((length(time) - 1) / points)
   let sink_average = vector(periods)
   let source_average = vector(periods)
   let k = 0
   while k < periods
-    let sink_average[k] = (v(qsnk)[(k + 1) * 200] - v(qsnk)[k * 200]) * 100p / 20n
-    let source_average[k] = (v(qsrc)[(k + 1) * 200] - v(qsrc)[k * 200]) * 100p / 20n
+    let sink_average[k] = (v(qsnk)[(k + 1) * points] - v(qsnk)[k * points]) * 100p / 20n
+    let source_average[k] = (v(qsrc)[(k + 1) * points] - v(qsrc)[k * points]) * 100p / 20n
     let k = k + 1
   end
 
@@ -185,12 +197,13 @@ foreach run_end 3u 4.5u 6u
   let source_change = (source_average - op1.source_dc) / op1.source_dc * 100
   let sink_drift = vecmax(sink_change[periods - 25, periods - 1]) - vecmin(sink_change[periods - 25, periods - 1])
   let source_drift = vecmax(source_change[periods - 25, periods - 1]) - vecmin(source_change[periods - 25, periods - 1])
+  let run_us = (noise_first + $retry * noise_more) * 1e6
   if sink_drift < 0.01 and source_drift < 0.01
     break
   end
 end
 if sink_drift >= 0.01 or source_drift >= 0.01
-  echo "noise: the period averages still drift after 6 us, sink $&sink_drift %, source $&source_drift %"
+  echo "noise: the period averages still drift after $&run_us us, sink $&sink_drift %, source $&source_drift %"
   quit 1
 end
 

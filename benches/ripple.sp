@@ -14,19 +14,25 @@ Vsrc isrc 0 dc 0.9 ac 0
 * false solution at large voltages, which Newton steps from rough nodesets reach at
 * some corners. Every operating point therefore starts from nodesets taken at the
 * end of a power-up transient. A transient that starts VDD from 0 V needs no
-* operating point and runs with uic, because on a finger-level netlist the one
-* solved before the line ramp reached the xhigh_po overflow, and any ngspice
-* error voids a signoff run.
+* operating point and runs with uic, because on a finger-level netlist one solved
+* with VDD at 0 V reached the xhigh_po overflow, and any ngspice error voids a
+* signoff run.
 .param ns_rs=0 ns_rm=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
 .nodeset v(xdut.rs)={ns_rs} v(xdut.rm)={ns_rm} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
 .nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
 .options method=gear
 
+* bench form
+* The entry form of [vars] in signoff/biasgen.toml picks benches/forms/short.sp or
+* full.sp, which set these lengths.
+.csparam powerup_stop={powerup_stop}
+.csparam powerup_step={powerup_step}
+
 .control
 set num_threads=1
 
 * power-up from 0 V, then the operating point from its last point
-tran 10n 20u 0 20n uic
+tran 10n $&powerup_stop 0 $&powerup_step uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]
 let rm = v(xdut.rm)[last]

@@ -15,9 +15,9 @@ Vsrc isrc 0 dc 0.9 ac 0
 * false solution at large voltages, which Newton steps from rough nodesets reach at
 * some corners. Every operating point therefore starts from nodesets taken at the
 * end of a power-up transient. A transient that starts VDD from 0 V needs no
-* operating point and runs with uic, because on a finger-level netlist the one
-* solved before the line ramp reached the xhigh_po overflow, and any ngspice
-* error voids a signoff run.
+* operating point and runs with uic, because on a finger-level netlist one solved
+* with VDD at 0 V reached the xhigh_po overflow, and any ngspice error voids a
+* signoff run.
 .param ns_rs=0 ns_rm=0 ns_vbn=0 ns_vcn=0 ns_vbp=0 ns_vcp=0 ns_st=0
 .nodeset v(xdut.rs)={ns_rs} v(xdut.rm)={ns_rm} v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn}
 .nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
@@ -34,12 +34,18 @@ Vkick4 vcp_copy kick4 0
 XMS3R kick3 st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS4R kick4 st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* bench form
+* The entry form of [vars] in signoff/biasgen.toml picks benches/forms/short.sp or
+* full.sp, which set these lengths.
+.csparam startup_window={startup_window}
+.csparam startup_step={startup_step}
+
 .control
 set num_threads=1
 
-* power-up from 0 V over a 30 us window, then the final operating point from its
+* power-up from 0 V over the form's window, then the final operating point from its
 * last point
-tran 5n 30u 0 10n uic
+tran 5n $&startup_window 0 $&startup_step uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]
 let rm = v(xdut.rm)[last]
@@ -89,27 +95,29 @@ set sink_final = "$&isnk_ua"
 set source_final = "$&isrc_ua"
 
 * settling of the power-up
-* The window ends 29 us after the ramp. An output that is still outside 10 % there
-* reads 29 us, which fails the row, and a note says so.
+* The window's end, 1 us less than startup_window after the ramp, lies past the
+* row's 10 us in both forms. An output that is still outside 10 % there reads that
+* time, which fails the row, and a note says so.
 setplot tran1
 let sink = abs(i(vsnk)) * 1e6
 let source = abs(i(vsrc)) * 1e6
 let sink_off = abs(sink - $sink_final) / $sink_final
 let source_off = abs(source - $source_final) / $source_final
 let last = length(time) - 1
+let window_us = (startup_window - 1u) * 1e6
 if sink_off[last] < 0.1
   meas tran sink_enter when sink_off=0.1 cross=last
   let sink_t90_us = max(sink_enter - 1u, 0) * 1e6
 else
   echo "startup: the sink is outside 10 % of its final value at the end of the window"
-  let sink_t90_us = 29
+  let sink_t90_us = window_us
 end
 if source_off[last] < 0.1
   meas tran source_enter when source_off=0.1 cross=last
   let source_t90_us = max(source_enter - 1u, 0) * 1e6
 else
   echo "startup: the source is outside 10 % of its final value at the end of the window"
-  let source_t90_us = 29
+  let source_t90_us = window_us
 end
 echo "sink_t90_us = $&sink_t90_us"
 echo "source_t90_us = $&source_t90_us"
@@ -117,7 +125,7 @@ echo "source_t90_us = $&source_t90_us"
 * ringing check over the last microsecond
 * Trapezoidal integration rang here in the review, so a step-to-step jump over 1 %
 * of the final value voids the run.
-let late = time gt 29u
+let late = time gt (startup_window - 1u)
 let sink_jump = vecmax(abs(sink[1,last] - sink[0,last-1]) * late[1,last]) / $sink_final
 let source_jump = vecmax(abs(source[1,last] - source[0,last-1]) * late[1,last]) / $source_final
 if sink_jump > 0.01 or source_jump > 0.01

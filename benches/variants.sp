@@ -119,11 +119,18 @@ XNFP5 need_fo_pb need_fo_pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=5 nf=16 ad=11
 .nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.st)={ns_st}
 .options method=gear
 
+* bench form
+* The entry form of [vars] in signoff/biasgen.toml picks benches/forms/short.sp or
+* full.sp, which set these lengths.
+.csparam powerup_stop={powerup_stop}
+.csparam powerup_step={powerup_step}
+.csparam variants_step={variants_step}
+
 .control
 set num_threads=1
 
 * power-up from 0 V, then the operating point from its last point
-tran 10n 20u 0 20n uic
+tran 10n $&powerup_stop 0 $&powerup_step uic
 let last = length(time) - 1
 let rs = v(xdut.rs)[last]
 let rm = v(xdut.rm)[last]
@@ -218,16 +225,16 @@ foreach sweep sink_low sink_high source_high source_low
   strcmp sink_high $sweep sink_high
   strcmp source_high $sweep source_high
   if $sink_low = 0
-    dc vsnk 0.9 0 -0.005
+    dc vsnk 0.9 0 -$&variants_step
   end
   if $sink_high = 0
-    dc vsnk 0.9 $supply 0.005
+    dc vsnk 0.9 $supply $&variants_step
   end
   if $source_high = 0
-    dc vsrc 0.9 $supply 0.005
+    dc vsrc 0.9 $supply $&variants_step
   end
   if $sink_low ne 0 and $sink_high ne 0 and $source_high ne 0
-    dc vsrc 0.9 0 -0.005
+    dc vsrc 0.9 0 -$&variants_step
   end
   if vecmin(v(xdut.rs)) < 0 or vecmax(v(xdut.rs)) > 0.3
     echo "guard: RS outside 0 to 0.3 V in the $sweep sweep, a false solution"

@@ -15,7 +15,7 @@ set scratch [fileutil::maketempdir -prefix swing_benches]
 set posts {variants {tclsh benches/variants_window.tcl}}
 
 # Run BENCH at CORNER on copies of the schematic and the bench with PATCH applied
-# (a path under tests/, or "" for none). Returns the voided flag, the run's log and
+# (a path under tests/, or "" for none), in the benches' short form. Returns the voided flag, the run's log and
 # the figures printed by the deck and its post script, as a dict.
 proc bench_run {name bench patch {corner tt}} {
     set tree [file join $::scratch $name]
@@ -32,6 +32,8 @@ proc bench_run {name bench patch {corner tt}} {
         {cells = ["biasgen", "mirror_n", "mirror_p"]} \
         {layout = ""} \
         "schematic = \"[file join $tree blocks biasgen biasgen.spice]\"" \
+        {[spice]} \
+        "include = \[\"[file join $::root benches forms short.sp]\"\]" \
         {[[bench]]} \
         "name = \"$bench\"" \
         "deck = \"[file join $tree benches $bench.sp]\""] \n]\n
@@ -155,12 +157,14 @@ test jump-2 {the same ripple voids the line run on its step-to-step check} -body
         "line: a jump over 1 % between two steps of the ramp"
 } -result {1 1}
 
+# The short form's window is 15 us from 0 V, so an output that never settles reads
+# 14 us after the ramp.
 test settle-1 {a sink that drifts away reads the whole window and says so} -body {
     set result [bench_run drifting startup faults/drifting.patch]
     list [dict get $result voided] [figure $result sink_t90_us] \
         [string match "*the sink is outside 10 %*" [dict get $result log]] \
         [expr {[figure $result source_t90_us] < 10}]
-} -result {0 29 1 1}
+} -result {0 14 1 1}
 
 test slow-1 {without injectors a 1 ms ramp leaves the generator off while a 1 us ramp starts it} -body {
     set result [bench_run slow startup faults/no_injectors.patch]
@@ -176,7 +180,7 @@ test slow-2 {with the injectors the slow start reaches the operating point} -bod
 
 test noise-settle-1 {a sink that drifts through every clock run voids the noise run} -body {
     void_says [bench_run noise_drifting noise faults/drifting.patch] \
-        "noise: the period averages still drift after 6 us"
+        "noise: the period averages still drift after 3 us"
 } -result {1 1}
 
 # A fault that slows the start

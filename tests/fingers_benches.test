@@ -1,8 +1,8 @@
 # The six short row benches on the finger-level netlist at the ten locked corners,
 # through signoff sim, as the extraction will be run: no run may void, and every run
-# must print its figures. The line bench without uic must void at ss_cold_low. The
-# mismatch, noise and variants benches run in fingers_mismatch.test,
-# fingers_noise_*.test and fingers_variants.test.
+# must print its figures. The line run solved from 0 V without uic must void at
+# ss_cold_low in the full form. The mismatch, noise and variants benches run in
+# fingers_mismatch.test, fingers_noise_*.test and fingers_variants.test.
 
 package require tcltest 2
 namespace import tcltest::*
@@ -35,8 +35,12 @@ test finger-runs-1 {signoff sim ran no bench at a corner that is not locked} -bo
     fingers::extra_runs [file join $scratch rows] $fingers::corners
 } -result {}
 
-# The planted bench: the line bench with its operating points back
-test finger-uic-1 {the line bench without uic voids at ss_cold_low on the finger-level netlist} -body {
+# The planted bench: the line run solved from 0 V without uic
+# It runs in the full form, whose 20 us power-up gives the nodesets with which the
+# overflow was found. With the short form's nodesets the same operating point
+# converged in a trial run, so whether it overflows is chance, as the design
+# review found, and the bench never solves an operating point at 0 V.
+test finger-uic-1 {the line run solved from 0 V without uic voids at ss_cold_low on the finger-level netlist} -body {
     set tree [file join $scratch no_uic]
     file mkdir [file join $tree benches]
     file copy [file join $root benches line.sp] [file join $tree benches]
@@ -48,6 +52,8 @@ test finger-uic-1 {the line bench without uic voids at ss_cold_low on the finger
         {cells = ["biasgen", "mirror_n", "mirror_p"]} \
         {layout = ""} \
         "schematic = \"$fingers::netlist\"" \
+        {[spice]} \
+        "include = \[\"[file join $root benches forms full.sp]\"\]" \
         {[[bench]]} \
         {name = "line"} \
         "deck = \"[file join $tree benches line.sp]\""] \n]\n

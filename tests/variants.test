@@ -137,8 +137,10 @@ proc runs_variant {name from to} {
     return $path
 }
 
+# The committed runs were made at ca4f00a, before the benches had two forms, by the
+# deck that is now the full form, so their first line has no -D form=full.
 test runs-1 {the committed runs name their run and commit, and give every figure at every corner} {
-    list [string match "signoff sim signoff/biasgen.toml variants (*), at commit *" [dict get $runs run]] \
+    list [string match "signoff sim signoff/biasgen.toml variants*(*), at commit *" [dict get $runs run]] \
         [lsort [dict keys [dict get $runs figures]]] [dict size [dict get $runs figures tt]]
 } [list 1 [lsort $corners] [llength $swing::variants::figures]]
 

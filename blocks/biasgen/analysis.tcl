@@ -79,7 +79,7 @@ switch -- $command {
         }
         lassign $argv - logdir out
         set header [list \
-            "signoff sim signoff/biasgen.toml variants ([versions]), at commit [commit $root]" \
+            "signoff sim signoff/biasgen.toml variants -D form=full ([versions]), at commit [commit $root]" \
             "Figures of the variants bench at every locked corner, written by make variants; do not edit"]
         swing::variants::collect $logdir [dict keys [swing::limits::corners $limits]] $out $header
         puts "analysis: variants runs written to $out"

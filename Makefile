@@ -12,7 +12,7 @@ SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef check-structure check-original check-lef-box forms analysis variants fingers clean
+.PHONY: all test lef check-structure check-original check-lef-box forms analysis variants fingers shortform clean
 
 all: build/.cells
 
@@ -81,6 +81,20 @@ variants:
 	tclsh blocks/biasgen/analysis.tcl variants tests/cases/analysis/devices.table \
 		tests/cases/analysis/variants.txt variants_sink.png doc/variants.rst
 	gnuplot -e "runs='$(VARIANT_RUNS)'" -e "out='doc/variants_sink.png'" benches/variants_plot.gp
+
+# The benches' short form against their full form on the finger-level netlist: a
+# whole signoff run in each form, then the tables that doc/generator.rst quotes.
+# Under taskset -c 0,1 it also gives both forms' seconds on two cores.
+SHORTFORM_NETLIST := tests/cases/biasgen/biasgen_fingers.spice
+shortform:
+	rm -rf build/shortform
+	mkdir -p build/shortform
+	for form in short full; do \
+		signoff run signoff/biasgen.toml -D netlist=$(SHORTFORM_NETLIST) -D form=$$form \
+			--out build/shortform/$$form > build/shortform/$$form.log 2>&1 || \
+			{ tail -5 build/shortform/$$form.log; exit 1; }; \
+	done
+	tclsh blocks/biasgen/shortform.tcl build/shortform/short build/shortform/full build/shortform/table.rst
 
 # Finger-level netlist of the generator, the stand-in for its extraction that
 # tests/fingers_*.test run every bench on

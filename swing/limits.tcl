@@ -139,3 +139,48 @@ proc swing::limits::corners {path} {
     }
     return $result
 }
+
+# The [[spec]] rows of a signoff configuration, whose other tables are passed over.
+# A row's value may also be a list of strings on one line, such as its corners.
+proc swing::limits::config_rows {path} {
+    set rows {}
+    set current {}
+    set in_spec 0
+    foreach item [swing::content_lines [swing::read_text $path configuration]] {
+        lassign $item number text
+        set where "$path:$number"
+        if {[regexp {^\[\[?[\w.]+\]\]?$} $text]} {
+            if {$in_spec} {
+                lappend rows $current
+            }
+            set in_spec [expr {$text eq "\[\[spec\]\]"}]
+            set current [dict create _line $number]
+            continue
+        }
+        if {!$in_spec} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $text -> key rest]} {
+            error "$where: cannot read the line '$text'"
+        }
+        if {[dict exists $current $key]} {
+            error "$where: $key is given twice"
+        }
+        if {[regexp {^\[(.*)\]\s*(#.*)?$} [string trim $rest] -> inner]} {
+            dict set current $key [lmap part [split $inner ,] {value $part $where}]
+        } else {
+            dict set current $key [value $rest $where]
+        }
+    }
+    if {$in_spec} {
+        lappend rows $current
+    }
+    foreach row $rows {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} {
+                error "$path:[dict get $row _line]: the row has no $key"
+            }
+        }
+    }
+    return $rows
+}

@@ -4,7 +4,9 @@
 # 900 s a file on two cores. At commit 22f9b05, with signoff sim under taskset on two
 # cores of its own, the six short benches took 223 s, the mismatch bench 207 s and
 # the noise bench 661 s at the ten corners, so the noise bench runs five corners a
-# file. The variants bench took 213 s with two jobs on an idle machine.
+# file. The variants bench took 213 s with two jobs on an idle machine. Those times
+# are of the benches' full form. The files run the short form, the default of
+# signoff/biasgen.toml, in which every bench takes a fraction of that.
 
 package require fileutil
 

@@ -84,14 +84,17 @@ variants:
 
 # The benches' short form against their full form on the finger-level netlist: a
 # whole signoff run in each form, then the tables that doc/generator.rst quotes.
-# Under taskset -c 0,1 it also gives both forms' seconds on two cores.
+# Under taskset -c 0,1 it also gives both forms' seconds on two cores. The fault
+# patches change the schematic, not this netlist, so both runs end in SIGNOFF FAIL
+# on their faults check; a run without a report stops the target.
 SHORTFORM_NETLIST := tests/cases/biasgen/biasgen_fingers.spice
 shortform:
 	rm -rf build/shortform
 	mkdir -p build/shortform
 	for form in short full; do \
 		signoff run signoff/biasgen.toml -D netlist=$(SHORTFORM_NETLIST) -D form=$$form \
-			--out build/shortform/$$form > build/shortform/$$form.log 2>&1 || \
+			--out build/shortform/$$form > build/shortform/$$form.log 2>&1; \
+		test -f build/shortform/$$form/report.json || \
 			{ tail -5 build/shortform/$$form.log; exit 1; }; \
 	done
 	tclsh blocks/biasgen/shortform.tcl build/shortform/short build/shortform/full build/shortform/table.rst

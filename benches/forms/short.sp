@@ -10,7 +10,7 @@
 .param line_fall=100u line_ramp=200u
 
 * noise: clock-run step, first run and each longer retry
-.param noise_step=400p noise_first=1u noise_more=1u
+.param noise_step=400p noise_first=600n noise_more=1.2u
 
 * variants: output sweep step
 .param variants_step=20m

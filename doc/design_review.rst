@@ -292,10 +292,10 @@ planned arrays added on the rails. Three findings came back.
        run, and whether it happened turned on details as small as one nodeset.
      - serious
      - Every transient that starts VDD from 0 V runs with uic and solves no
-       operating point. The line ramp powers the generator up over 400 us, which
-       its 2 us steps can follow. Operating points and sweeps keep the nodesets
-       of the started state, on RS, RM, VBN, VCN, VBP, VCP and ST, the nets that
-       the top cell will label.
+       operating point. The line run starts at VDD from the operating point of
+       the started state, solved as every bench solves its own. Operating points
+       and sweeps keep the nodesets of the started state, on RS, RM, VBN, VCN,
+       VBP, VCP and ST, the nets that the top cell will label.
      - tests/fingers_benches.test, fingers_mismatch.test and
        fingers_noise_a.test and _b.test run every row bench on the finger-level
        netlist (blocks/biasgen/fingers.tcl, 530 MOS instances, 188 of them
@@ -331,10 +331,14 @@ planned arrays added on the rails. Three findings came back.
 While fixing P1 we found that the line ramp's 2 us steps cannot follow a 1 us
 power-up: with the quarter-diode fault planted, the generator stayed off for most
 of the ramp at ss_res_low and the dead-output guard voided the run, while the
-startup bench's 5 ns steps start the same circuit in 1.2 us. The ramp now powers
-up over 400 us, where the injectors start the generator as in the startup bench's
-slow start, and line-fault-1 in tests/benches.test holds the line figure at
-ss_res_low with the fault planted.
+startup bench's 5 ns steps start the same circuit in 1.2 us. The ramp then
+powered up over 400 us, where the injectors start the generator as in the startup
+bench's slow start. When the benches got their short form, that power-up left the
+started state for the false solution at ss_cold_low or ff_res_high on the
+finger-level netlist, as the step sequence fell, so the line run now starts at VDD
+from the operating point of the started state and powers nothing up.
+line-fault-1 in tests/benches.test holds the line figure at ss_res_low with the
+fault planted.
 
 Findings of the review of the views plan
 ----------------------------------------
@@ -404,8 +408,9 @@ simulation. We ran the shortest check we could for each.
      - hand calculation of the slow mode (below), no bench
      - The case holds. The slow mode is about 0.6 us, so ten 20 ns periods show
        only about 28 % of a lasting shift.
-     - built: the noise bench runs the clock for at least 3 us and voids a run
-       that has not settled by 6 us
+     - built: the noise bench's full form runs the clock for at least 3 us and
+       voids a run that has not settled by 6 us. Its short form starts at 0.6 us
+       and runs to 1.8 and 3 us while the period averages still drift (below).
 
 Mismatch at the cold current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -507,3 +512,11 @@ schematic's decaps grew to 5,000 um2 a node, about 42 pF of gate, which slows th
 loop beyond the figures above, yet every corner settled within the first 3 us, and
 the largest change read 0.0011 % (source, sf_cold_low). A corner takes 20 to 25 s,
 far less than R9 feared (doc/generator.rst).
+
+The bench's short form, which CI runs, starts with 0.6 us and relies on the same
+drift check. With a lasting shift S and the 0.6 us mode, the period averages
+spread over the last 0.5 us of a 0.6 us run by S (exp(-0.1/0.6) - exp(-1)), about
+0.48 S. A run that passes the 0.01 % check there therefore has S under about
+0.021 %, of which at most exp(-1), about 37 %, has not yet appeared: under 0.008 %
+of the current, less than a hundredth of the 1 % row. A larger shift keeps
+drifting, and the run goes on to 1.8 and 3 us.

@@ -221,8 +221,8 @@ sources, and prints its figures as ``name = number``.
      - AC at 1 Hz with 1 V on the output
    * - line
      - sink_pct, source_pct
-     - transient ramp of VDD from 1.62 V to 1.98 V over 1 ms, (largest - least)
-       over the current at 1.8 V
+     - transient ramp of VDD from 1.62 V to 1.98 V, (largest - least) over the
+       current at 1.8 V
    * - psr
      - sink_us, source_us
      - AC on VDD, 20 points a decade from 1 Hz to 1 MHz, largest output current
@@ -250,7 +250,7 @@ sources, and prints its figures as ``name = number``.
 The multiplier also has a state with no current, and the xhigh_po model has a
 false solution at large voltages, which Newton steps from rough nodesets reach at
 some corners and with either fault planted (doc/design_review.rst, case S1).
-Every bench therefore powers the generator up in a 20 us transient, sets the
+Every bench therefore powers the generator up in a transient from 0 V, sets the
 nodesets of RS, RM, VBN, VCN, VBP, VCP and ST to the values at its last point, and
 solves the operating point from there. These are the nets that the top cell of the
 layout labels, so the nodesets still reach them after extraction. The line sweep is
@@ -258,18 +258,25 @@ a slow transient from the started state, because a DC sweep of VDD stalls and ca
 fall onto the false solution.
 
 Every transient that starts VDD from 0 V runs with ``uic``, so ngspice solves no
-operating point before it. Without it, the line bench's ramp first solved an
+operating point before it. Without it, the line bench's ramp once solved an
 operating point with VDD at 0 V from the nodesets of the started state, and on the
 finger-level netlist below its Newton steps reached the xhigh_po overflow at
 ss_cold_low (``Error: ... out of range for ^``). gmin stepping recovers, but any
-ngspice error voids a signoff run (doc/design_review.rst, P1). The ramp itself
-powers the generator up over 400 us rather than 1 us, because its 2 us steps
-cannot follow a 1 us power-up: with the quarter-diode fault planted, the
-generator then stayed off for most of the ramp at ss_res_low, while the startup
-bench's 5 ns steps start it in 1.2 us. The fall to 1.62 V that follows keeps its
-0.5 ms, because a fall over 0.1 ms left a displacement current in the first
-points of the ramp and raised the figure at tt from 0.076 to 0.088 % in a trial
-run on the schematic (a copy of the bench, not committed).
+ngspice error voids a signoff run (doc/design_review.rst, P1).
+
+The line run therefore starts at the corner's VDD, from an operating point solved
+with the same nodesets as the bench's own, holds for 20 us, lets VDD fall to
+1.62 V and ramps it to 1.98 V. An earlier version powered the generator up again
+from 0 V over 400 us under the ramp's 2 us steps. With the shorter fall and ramp
+of the short form (below), that power-up left the started state for the false
+solution at ss_cold_low in one trial and at ff_res_high in another, as the step
+sequence fell, while the full form's passed at every corner. In the full form the
+new start gives that version's line figures on the finger-level netlist to the
+six printed digits at ss_cold_low, ff_cold_high, ff_res_high and sf_cold_low
+(0.126149 % sink at ss_cold_low), and to one part in a million at tt, in
+``signoff sim`` runs of the line bench before and after the change. The fall to
+1.62 V is slow, because a fast fall leaves a displacement current in the first
+points of the ramp.
 
 Every bench then checks its operating point and every point of its sweeps, and
 voids the run only on the signs of a false or dead solution: RS outside 0 to
@@ -283,8 +290,8 @@ The startup bench takes the final currents from the DC solution and voids a run
 whose last microsecond holds a step-to-step jump over 1 % of the final value,
 because trapezoidal integration rang there in the design review. The line bench
 voids a run with such a jump anywhere on its ramp. An output that is still outside
-10 % at the end of the 30 us window reads 29 us, which fails the row, and the log
-says so. Extraction renumbers the devices, so the injector current is read from
+10 % at the end of the window reads the window less the 1 us ramp (14 us in the
+short form, 29 us in the full form), which fails the row, and the log says so. Extraction renumbers the devices, so the injector current is read from
 replicas of MS3 and MS4, of the schematic's size, driven by copies of ST, VBP and
 VCP. The injector bench checked the replicas once against the schematic's own
 devices (``signoff sim signoff/biasgen.toml injector`` at commit e1d2340): their
@@ -296,8 +303,10 @@ is the larger of the two.
 The noise bench integrates each output current on 100 pF and takes the period
 averages from that charge, because summing the sampled currents leaves part of
 every edge's displacement spike, about 0.02 % in trial runs, which is more than the
-figure. It runs the clock for 3 us, longer when the period averages of the last
-0.5 us still spread over more than 0.01 %, and voids the run after 6 us. In trial
+figure. It runs the clock for 3 us in the full form (0.6 us in the short form),
+runs it again 1.5 us (1.2 us) longer, at most twice, while the period averages of
+the last 0.5 us still spread over more than 0.01 %, and voids the run after that.
+In trial
 runs of an earlier version of the bench, which started from fixed nodesets, a
 coarser step limit (1 ns against 100 ps) and trapezoidal integration each moved the
 figures by under 3 %. Those runs were not repeated on the committed bench.
@@ -400,9 +409,9 @@ until the RC extraction of the layout runs the same benches there.
 Every row holds on the finger-level netlist with nearly the schematic's margin.
 The table gives the worst corner of each row, from ``signoff sim
 signoff/biasgen.toml BENCH -D netlist=tests/cases/biasgen/biasgen_fingers.spice``
-with the decks and netlist of commit 20c7737 (mismatch over 50 samples at tt, the
-other benches without mismatch at the ten corners), beside the schematic's from
-the run named under Results.
+with the decks and netlist of commit 20c7737, which ran what is now the full form
+(mismatch over 50 samples at tt, the other benches without mismatch at the ten
+corners), beside the schematic's from the run named under Results.
 
 .. list-table:: Worst figure of each row, finger-level netlist and schematic
    :header-rows: 1
@@ -496,12 +505,375 @@ netlists with seeds 2 and 3 as well (``--seed N``): the finger-level netlist gav
 netlist reads about 6 % higher on both outputs, which is within the sampling error,
 and every seed holds the 1 % row with a margin of at least 42 %.
 
+Short and full forms
+--------------------
+
+Every bench of signoff/biasgen.toml comes in two forms from one deck. The deck
+reads the lengths that differ from benches/forms/short.sp or full.sp, which the
+configuration includes through the entry ``form`` of its [vars]: ``short`` by
+default, which CI runs, and ``full`` (``-D form=full``) for characterization, the
+model check and ``make variants``.
+
+.. list-table:: Lengths of the two forms
+   :header-rows: 1
+
+   * - Bench
+     - Length
+     - Short form
+     - Full form
+   * - every bench that powers the generator up
+     - power-up from 0 V, its largest step
+     - 8 us, 100 ns
+     - 20 us, 20 ns
+   * - startup
+     - window from 0 V, its largest step
+     - 15 us, 20 ns
+     - 30 us, 10 ns
+   * - line
+     - fall to 1.62 V, ramp to 1.98 V
+     - 0.1 ms, 0.2 ms
+     - 0.5 ms, 1 ms
+   * - noise
+     - step, first clock run, each longer run
+     - 400 ps, 0.6 us, 1.2 us
+     - 100 ps, 3 us, 1.5 us
+   * - variants
+     - output sweep step
+     - 20 mV
+     - 5 mV
+
+The power-up only gives the nodesets, and every operating point is solved again
+from them, so compliance, rout, psr, ripple and mismatch differ in nothing else.
+The devices, core and core_mismatch benches hold only operating points and sweeps,
+and no row uses them, so they have one form. Every guard of the operating points,
+sweeps and transients is the same in both forms.
+
+We ran both forms on the finger-level netlist with ``taskset -c 0,1 make
+shortform`` at commit b9ce990 (signoff 1.6c, ngspice-45): a whole ``signoff run
+signoff/biasgen.toml -D netlist=tests/cases/biasgen/biasgen_fingers.spice`` in the
+short form and then in the full form, on two cores that ran nothing else, and
+blocks/biasgen/shortform.tcl set the figures of the two runs side by side.
+
+.. list-table:: Seconds of the two runs on two cores
+   :header-rows: 1
+
+   * - Form
+     - spec
+     - faults
+   * - short
+     - 348 s
+     - 96 s
+   * - full
+     - 1,180 s
+     - 168 s
+
+The short form's spec takes 29.5 % of the full form's in the same sitting, and
+25.9 % of the 1,347 s measured in the same way for the benches' one form before
+they had two. Both runs end in SIGNOFF FAIL on their faults check, because the fault
+patches change the schematic and not this netlist, so every entry reads as one
+that can catch nothing; the seconds are still those of simulating each entry's
+row at its corners. On the schematic, where CI plants the faults, the short form
+catches the same three entries as the full form (startup_conducting,
+quarter_diode_sink_rout and three_segment_r) and leaves the same three listed in
+signoff/pending, in ``signoff run signoff/biasgen.toml --only faults,spec`` in each
+form with the fault rows' benches of b9ce990. Under the short form's faster line
+ramp the quarter-diode sink line change reads 1.20 to 2.92 %, against 1.21 to
+2.94 % in the full form, still under the 3 % row.
+
+.. list-table:: Binding rows, short form against full form
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Worst difference
+     - Where
+     - Full form there
+     - Margin there
+     - Share of margin
+   * - compliance
+     - sink_compliance
+     - 0 %
+     - tt
+     - 0.1889 %
+     - 1.811 %
+     - 0 %
+   * - compliance
+     - source_compliance
+     - 1.1e-06 %
+     - ff_res_high
+     - 0.02466 %
+     - 1.975 %
+     - 5.569e-05 %
+   * - rout
+     - sink_rout
+     - 0.0004 MOhm
+     - ss_cold_low
+     - 31.76 MOhm
+     - 11.76 MOhm
+     - 0.003402 %
+   * - rout
+     - source_rout
+     - 0 MOhm
+     - tt
+     - 494.2 MOhm
+     - 474.2 MOhm
+     - 0 %
+   * - line
+     - sink_line
+     - 0.02613 %
+     - ff_cold_high
+     - 0.1112 %
+     - 2.889 %
+     - 0.9044 %
+   * - line
+     - source_line
+     - 0.02091 %
+     - ff_cold_high
+     - 0.1131 %
+     - 2.887 %
+     - 0.7243 %
+   * - psr
+     - sink_psr
+     - 6e-06 uS
+     - ss_cold_low
+     - 0.6916 uS
+     - 1.308 uS
+     - 0.0004586 %
+   * - psr
+     - source_psr
+     - 1e-05 uS
+     - ss_cold_low
+     - 1.066 uS
+     - 0.934 uS
+     - 0.001071 %
+   * - startup
+     - startup_sink
+     - 0.01089 us
+     - ff_hot_high
+     - 2.089 us
+     - 7.911 us
+     - 0.1377 %
+   * - startup
+     - startup_source
+     - 0.01083 us
+     - ff_hot_high
+     - 1.867 us
+     - 8.133 us
+     - 0.1332 %
+   * - startup
+     - startup_off
+     - 2e-09 nA
+     - ss_cold_low
+     - 0.0006634 nA
+     - 0.9993 nA
+     - 2.001e-07 %
+   * - mismatch
+     - sink_mismatch
+     - 0 %
+     - tt, sigma of 50 samples
+     - 0.4819 %
+     - 0.5181 %
+     - 0 %
+   * - mismatch
+     - source_mismatch
+     - 0 %
+     - tt, sigma of 50 samples
+     - 0.5802 %
+     - 0.4198 %
+     - 0 %
+   * - compliance
+     - sink_current
+     - 0 uA
+     - tt
+     - 10.04 uA
+     - 0.2627 uA
+     - 0 %
+   * - compliance
+     - source_current
+     - 0 uA
+     - tt
+     - 10.03 uA
+     - 0.2725 uA
+     - 0 %
+
+.. list-table:: Stretch rows, short form against full form
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Worst difference
+     - Where
+     - Full form there
+     - Margin there
+     - Share of margin
+   * - noise
+     - sink_digital_noise
+     - 0.0005044 %
+     - ss_cold_low
+     - 0.00087 %
+     - 0.9991 %
+     - 0.05048 % (stretch)
+   * - noise
+     - source_digital_noise
+     - 0.0002446 %
+     - ss_cold_low
+     - 0.0009732 %
+     - 0.999 %
+     - 0.02449 % (stretch)
+   * - ripple
+     - sink_ripple_100mhz
+     - 2e-05 uS
+     - ss_cold_low
+     - 2.489 uS
+     - no limit
+     - stretch
+   * - ripple
+     - source_ripple_100mhz
+     - 0 uS
+     - tt
+     - 31.86 uS
+     - no limit
+     - stretch
+   * - variants
+     - stacked_sink_vmin
+     - 0.000562 V
+     - ss_hot_low
+     - 0.2699 V
+     - no limit
+     - stretch
+   * - variants
+     - stacked_source_vmax
+     - 0 V
+     - tt
+     - 0 V
+     - no limit
+     - stretch
+   * - variants
+     - stacked_swing
+     - 0.000562 V
+     - ss_hot_low
+     - -0.2699 V
+     - no limit
+     - stretch
+   * - variants
+     - stacked_copy
+     - 1e-08 %
+     - tt
+     - -0.007279 %
+     - no limit
+     - stretch
+   * - variants
+     - follower_sink_vmin
+     - 0.002057 V
+     - sf_cold_low
+     - 0.1302 V
+     - no limit
+     - stretch
+   * - variants
+     - follower_source_vmax
+     - 0 V
+     - tt
+     - 0 V
+     - no limit
+     - stretch
+   * - variants
+     - follower_swing
+     - 0.002057 V
+     - sf_cold_low
+     - -0.1302 V
+     - no limit
+     - stretch
+   * - variants
+     - follower_copy
+     - 0 %
+     - tt
+     - -8.543 %
+     - no limit
+     - stretch
+   * - variants
+     - highswing_sink_vmin
+     - 0.001857 V
+     - ss_cold_low
+     - 0.1281 V
+     - no limit
+     - stretch
+   * - variants
+     - highswing_source_vmax
+     - 0.00116 V
+     - ff_cold_high
+     - 1.807 V
+     - no limit
+     - stretch
+   * - variants
+     - highswing_swing
+     - 0.00294 V
+     - ss_cold_low
+     - 1.337 V
+     - no limit
+     - stretch
+   * - variants
+     - highswing_copy
+     - 1e-06 %
+     - ff_cold_high
+     - 0.1001 %
+     - no limit
+     - stretch
+   * - variants
+     - follower_headroom
+     - 1e-06 V
+     - ff_res_high
+     - -0.8198 V
+     - no limit
+     - stretch
+
+.. list-table:: Short form against full form, mismatch bench, each figure's worst difference over the samples
+   :header-rows: 1
+
+   * - Figure
+     - Worst difference
+     - Sample
+     - Full form there
+   * - isnk_ua
+     - 0.0001
+     - tt_sample_44
+     - 10.27
+   * - isrc_ua
+     - 0.0001
+     - tt_sample_11
+     - 10
+   * - sink_ratio_pct
+     - 0
+     - tt_sample_1
+     - 99.57
+   * - source_ratio_pct
+     - 0
+     - tt_sample_1
+     - 100.1
+
+Every binding row's difference lies under 1 % of its margin at the corner where
+it is largest, a tenth of what the short form may spend. The largest is the line
+figure, because the short form lets VDD fall and ramp five times faster, which
+leaves a little more displacement current in the ramp. The startup figures move by
+about 11 ns with the coarser step. The rows read from operating points and their
+sweeps agree to a few parts in 100,000, and the mismatch samples to the last
+printed digit.
+
+The noise figures are stretch rows, and both forms read them under 0.0011 %, three
+decades under the 1 % row and under the transient's own tolerance (reltol 1e-4,
+about 0.01 % of the current). The largest change comes in the first few periods of
+the clock run, and it moves with the operating point that the run starts from: in
+trial runs at ss_cold_low with a 1 us clock run in 400 ps steps, the full form's
+power-up gave 0.00087 % on the sink and the short form's 0.00041 %. So the two
+forms differ by up to a factor of 2.4 there. The variants swings move by under
+3 mV with the coarser sweep step.
+
 Results
 -------
 
 All figures below are from ``signoff run signoff/biasgen.toml`` at commit 20c7737
 (signoff 1.6c, ngspice-45), on the schematic at the ten locked corners, the
-mismatch rows over 50 samples at tt.
+mismatch rows over 50 samples at tt. The benches had one form then, which is
+their full form today.
 
 .. list-table:: Binding rows
    :header-rows: 1

@@ -238,18 +238,18 @@ proc swing::shortform::number {value} {
 }
 
 # reStructuredText list-table of the row comparison
-proc swing::shortform::rows_table {lines} {
-    set text [join {
-        {.. list-table:: Short form against full form, each row's worst difference over its corners}
-        {   :header-rows: 1}
-        {}
-        {   * - Bench}
-        {     - Row}
-        {     - Worst difference}
-        {     - Where}
-        {     - Full form there}
-        {     - Margin there}
-        {     - Share of margin}} \n]\n
+proc swing::shortform::rows_table {caption lines} {
+    set text [join [list \
+        ".. list-table:: $caption" \
+        {   :header-rows: 1} \
+        {} \
+        {   * - Bench} \
+        {     - Row} \
+        {     - Worst difference} \
+        {     - Where} \
+        {     - Full form there} \
+        {     - Margin there} \
+        {     - Share of margin}] \n]\n
     foreach line $lines {
         set unit [dict get $line unit]
         set margin [dict get $line margin]

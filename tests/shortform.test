@@ -262,9 +262,9 @@ test shortform-table-1 {the rows of the row table: limit, stretch with and witho
         stacked_swing {unit V places {{tt 0.80}}} sink_line {unit % places {{tt 3.0}}}}
     set full_values {sink_compliance {unit % places {{tt 0.25}}} sink_digital_noise {unit % places {{tt 0.6}}}
         stacked_swing {unit V places {{tt 0.81}}} sink_line {unit % places {{tt 3.1}}}}
-    set text [swing::shortform::rows_table [swing::shortform::compare $rows $short_values $full_values]]
-    lrange [split $text \n] 10 end
-} {{   * - compliance} {     - sink_compliance} {     - 0.05 %} {     - tt} {     - 0.25 %} {     - 1.75 %} {     - 2.857 %} {   * - line} {     - sink_line} {     - 0.1 %} {     - tt} {     - 3.1 %} {     - -0.1 %} {     - all} {   * - noise} {     - sink_digital_noise} {     - 0.2 %} {     - tt} {     - 0.6 %} {     - 0.4 %} {     - 50 % (stretch)} {   * - variants} {     - stacked_swing} {     - 0.01 V} {     - tt} {     - 0.81 V} {     - no limit} {     - stretch} {}}
+    set text [swing::shortform::rows_table "Rows" [swing::shortform::compare $rows $short_values $full_values]]
+    concat [list [lindex [split $text \n] 0]] [lrange [split $text \n] 10 end]
+} {{.. list-table:: Rows} {   * - compliance} {     - sink_compliance} {     - 0.05 %} {     - tt} {     - 0.25 %} {     - 1.75 %} {     - 2.857 %} {   * - line} {     - sink_line} {     - 0.1 %} {     - tt} {     - 3.1 %} {     - -0.1 %} {     - all} {   * - noise} {     - sink_digital_noise} {     - 0.2 %} {     - tt} {     - 0.6 %} {     - 0.4 %} {     - 50 % (stretch)} {   * - variants} {     - stacked_swing} {     - 0.01 V} {     - tt} {     - 0.81 V} {     - no limit} {     - stretch} {}}
 
 test shortform-table-2 {the sample table gives each figure's sample and full value} {
     set text [swing::shortform::samples_table mismatch [swing::shortform::compare_samples mismatch $short_samples $full_samples]]

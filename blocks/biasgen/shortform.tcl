@@ -53,7 +53,17 @@ foreach form {short full} {
     append text "The $form form took [format %.0f [dict get $found spec]] s in spec and\n"
     append text "[format %.0f [dict get $found faults]] s in faults ([dict get $found verdict]).\n\n"
 }
-append text [swing::shortform::rows_table $lines]\n
+set binding {}
+set stretch {}
+foreach line $lines {
+    if {[dict get $line binding]} {
+        lappend binding $line
+    } else {
+        lappend stretch $line
+    }
+}
+append text [swing::shortform::rows_table "Binding rows, short form against full form" $binding]\n
+append text [swing::shortform::rows_table "Stretch rows, short form against full form" $stretch]\n
 append text [swing::shortform::samples_table mismatch $samples]\n
 if {[llength $outside]} {
     append text "Binding rows outside a tenth of their margin: [join $outside {, }].\n"

@@ -20,6 +20,7 @@ make check-lef-box    # the committed LEF of every built cell against the box of
 make analysis         # the hand analysis of the generator, written to doc/analysis.rst
 make variants         # the three-variant bench at the ten corners, written to doc/variants.rst
 make fingers          # the generator's finger-level netlist, written to tests/cases/biasgen
+make shortform        # the benches' short form against their full form, into build/shortform
 ```
 
 `make test` ends with the line `N passed, M failed`. A failed test that stands in
@@ -189,6 +190,14 @@ figures. To run one bench while designing:
 ```
 signoff sim signoff/biasgen.toml psr --corner sf_cold_low
 ```
+
+Every bench has a short form, which signoff/biasgen.toml selects by default and CI
+runs, and a full form for characterization and the model check
+(`-D form=full`). They are one deck each and differ only in the lengths of
+benches/forms/short.sp and full.sp: the power-up, the start-up window, the line
+bench's fall and ramp, the noise bench's clock run and the variants sweeps' step.
+`make shortform` runs `signoff run` on the finger-level netlist in both forms and
+sets their figures side by side, and doc/generator.rst gives the table.
 
 Two project rows, sink_current and source_current, hold the delivered currents at tt
 to 10 uA within 3 %, because no row of the specification bounds them and a wrongly

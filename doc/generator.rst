@@ -400,9 +400,10 @@ corners (mismatch with three samples a corner, noise at five corners a file) thr
 ``signoff sim`` with ``-D netlist=tests/cases/biasgen/biasgen_fingers.spice``, and
 fail on any voided run or missing figure. The benches are split so that each file
 ends inside the test runner's limit of 900 s a file on two cores, where in one file
-(commit 22f9b05, run under ``taskset -c 0,1``) they took 1,073 s.
-tests/fingers_benches.test also runs the line bench with its uic taken away, which
-must void at ss_cold_low (doc/design_review.rst, P1). tests/fingers_variants.test
+(commit 22f9b05, run under ``taskset -c 0,1``) they took 1,073 s in what is now
+their full form. The files run the short form. tests/fingers_benches.test also
+runs the line bench's ramp from 0 V without uic, in the full form, which must void
+at ss_cold_low (doc/design_review.rst, P1). tests/fingers_variants.test
 runs the three-variant bench (doc/variants.rst) there too. The five files stay in CI
 until the RC extraction of the layout runs the same benches there.
 

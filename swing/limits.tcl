@@ -13,6 +13,14 @@ proc swing::read_text {path what} {
     return $text
 }
 
+# The commit of a checkout, as git describe names it, with -dirty for edits
+proc swing::commit {root} {
+    if {[catch {exec git -C $root describe --always --dirty --abbrev=7} text]} {
+        error "cannot name the commit: $text"
+    }
+    return $text
+}
+
 # Lines of a text that are neither blank nor comments, each as {number line}
 proc swing::content_lines {text} {
     set result {}

@@ -237,19 +237,20 @@ proc swing::shortform::number {value} {
     format %.4g $value
 }
 
+# Caption and header row of a reStructuredText list-table
+proc swing::shortform::table_head {caption columns} {
+    set text ".. list-table:: $caption\n   :header-rows: 1\n\n"
+    append text "   * - [lindex $columns 0]\n"
+    foreach column [lrange $columns 1 end] {
+        append text "     - $column\n"
+    }
+    return $text
+}
+
 # reStructuredText list-table of the row comparison
 proc swing::shortform::rows_table {caption lines} {
-    set text [join [list \
-        ".. list-table:: $caption" \
-        {   :header-rows: 1} \
-        {} \
-        {   * - Bench} \
-        {     - Row} \
-        {     - Worst difference} \
-        {     - Where} \
-        {     - Full form there} \
-        {     - Margin there} \
-        {     - Share of margin}] \n]\n
+    set text [table_head $caption {Bench Row {Worst difference} Where {Full form there}
+        {Margin there} {Share of margin}}]
     foreach line $lines {
         set unit [dict get $line unit]
         set margin [dict get $line margin]
@@ -277,14 +278,8 @@ proc swing::shortform::rows_table {caption lines} {
 
 # reStructuredText list-table of the sample comparison of one bench
 proc swing::shortform::samples_table {bench lines} {
-    set text [join [list \
-        ".. list-table:: Short form against full form, $bench bench, each figure's worst difference over the samples" \
-        {   :header-rows: 1} \
-        {} \
-        {   * - Figure} \
-        {     - Worst difference} \
-        {     - Sample} \
-        {     - Full form there}] \n]\n
+    set text [table_head "Short form against full form, $bench bench, each figure's worst difference over the samples" \
+        {Figure {Worst difference} Sample {Full form there}}]
     foreach line $lines {
         append text "   * - [dict get $line figure]\n"
         append text "     - [number [dict get $line difference]]\n"

@@ -20,8 +20,8 @@ proc tool_version {args} {
 }
 
 proc commit {root} {
-    if {[catch {exec git -C $root describe --always --dirty --abbrev=7} text]} {
-        error "analysis: cannot name the commit: $text"
+    if {[catch {swing::commit $root} text]} {
+        error "analysis: $text"
     }
     return $text
 }

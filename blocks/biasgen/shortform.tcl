@@ -30,9 +30,7 @@ if {[catch {
         [swing::shortform::run_figures $full_folder mismatch *_sample_*]]
     set short_seconds [swing::shortform::seconds [file join $short_folder report.json]]
     set full_seconds [swing::shortform::seconds [file join $full_folder report.json]]
-    if {[catch {exec git -C $root describe --always --dirty --abbrev=7} commit]} {
-        error "cannot name the commit: $commit"
-    }
+    set commit [swing::commit $root]
 } message]} {
     puts stderr "shortform: $message"
     exit 1

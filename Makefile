@@ -12,7 +12,7 @@ SWING := $(wildcard swing/*.tcl)
 CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/primitives.txt)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all test lef check-structure check-original check-lef-box forms analysis variants fingers shortform clean
+.PHONY: all test lef check-structure check-original check-lef-box forms keepouts analysis variants fingers shortform clean
 
 all: build/.cells
 
@@ -52,6 +52,12 @@ check-lef-box: build/.gds
 # Bounding box and gate fraction of the generator's cascoded sets in each array form
 forms:
 	tclsh cells/forms.tcl doc/forms.rst
+
+# Keep-outs between edge kinds, against a row of the kit's sc_hd cells, and of the
+# placed pairs, from the built grid
+keepouts: build/.cells
+	$(MAGIC) cells/keepout.tcl < /dev/null > build/keepouts.log 2>&1 || { tail -20 build/keepouts.log; exit 1; }
+	@grep '^keepouts: [0-9]* cells written' build/keepouts.log || { tail -20 build/keepouts.log; exit 1; }
 
 test: all build/.gds
 	tclsh tests/run.tcl

@@ -111,8 +111,14 @@ proc swing::draw {plan dir} {
         error "$cell: Magic holds the abutment box as [property FIXED_BBOX], not $fixed"
     }
 
+    save_in $dir $cell
+    return [file join $dir $cell.mag]
+}
+
+# Save the edit cell as DIR/CELL.mag. save with a path renames the cell, so it is
+# saved from inside the folder.
+proc swing::save_in {dir cell} {
     select top cell
-    # save with a path renames the cell, so save from inside the folder
     set here [pwd]
     cd $dir
     set failed [catch {save $cell} message options]
@@ -120,7 +126,6 @@ proc swing::draw {plan dir} {
     if {$failed} {
         return -options $options $message
     }
-    return [file join $dir $cell.mag]
 }
 
 proc swing::write_lef {cell dir generator} {

@@ -361,9 +361,7 @@ proc swing::footprint {shapes} {
         if {[dict exists $implant $layer]} {
             set rect [grow $rect [rulenm [dict get $implant $layer]]]
         } elseif {$layer in {xres xpc}} {
-            set across [expr {min($x1 - $x0, $y1 - $y0)}]
-            set by [expr {max([rulenm rpm.3], ([rulenm rpm.1a] - $across + 1) / 2)}]
-            set rect [grow $rect [expr {(($by + 4) / 5) * 5}]]
+            set rect [grow $rect [rpm_grow $rect]]
         }
         lappend rects $rect
     }

@@ -118,6 +118,103 @@ namespace eval swing {
     }
 }
 
+# Keep-outs between cells placed side by side. Each layer class is a set of Magic's
+# layer names in a .mag, a contact in every class of the layers it joins. The classes
+# nimp and pimp (the implants that Magic's GDS grows around diffusion and resistors),
+# npc, rpm, the wide metals and m3plate are derived from these in keepout.tcl.
+namespace eval swing {
+    variable keepout_classes
+    array set keepout_classes {
+        dnwell  {dnwell}
+        nwell   {nwell}
+        ndiff   {ndiff ndiffc nmos scnmos nmoslvt npd npass}
+        pdiff   {pdiff pdiffc pmos scpmos scpmoshvt pmoshvt pmoslvt ppu}
+        ptap    {psubdiff psubdiffcont}
+        ntap    {nsubdiff nsubdiffcont}
+        poly    {poly polycont xpolycontact ppolyres xpolyres npolyres
+                 nmos scnmos nmoslvt npd npass pmos scpmos scpmoshvt pmoshvt pmoslvt ppu}
+        fieldpoly {poly polycont xpolycontact ppolyres xpolyres npolyres}
+        polyres {xpolycontact ppolyres xpolyres npolyres}
+        licon   {ndiffc pdiffc psubdiffcont nsubdiffcont polycont xpolycontact}
+        pc      {polycont}
+        li      {locali corelocali rlocali viali ndiffc pdiffc psubdiffcont nsubdiffcont polycont xpolycontact}
+        mcon    {viali}
+        m1      {metal1 rmetal1 viali via1}
+        via1    {via1}
+        m2      {metal2 rmetal2 via1 via2}
+        via2    {via2}
+        m3      {metal3 rmetal3 via2 via3}
+        via3    {via3 mimcapcontact}
+        m4      {metal4 rmetal4 via3 mimcapcontact}
+        capm    {mimcap mimcapcontact}
+    }
+
+    # What Magic's GDS output grows around the drawn layers, in um, from the kit's
+    # Magic technology file: an n or p implant around diffusion and taps (nsd.5a and
+    # psd.5a) and around a poly resistor, nitride poly cut around a poly contact and
+    # around a poly resistor. rpm grows by rpm.3, and to rpm.1a wide at least.
+    variable keepout_grow
+    array set keepout_grow {
+        implant      0.125
+        implant_res  0.11
+        npc          0.1
+        npc_res      0.095
+    }
+
+    # What the kit's GDS of an sc_hd cell draws that its Magic view lacks, read from the
+    # kit's GDS of tapvpwrvgnd_1, inv_2 and decap_4: n and p implant across the cell's
+    # width and up to 0.19 um past its bottom and top edges, and nitride poly cut
+    # across its width from 0.925 to 1.475 um above its bottom edge. Each implant is
+    # taken as reaching both edges, as the tap cell's nearly do.
+    variable keepout_sc_hd {implant_past 0.19 npc_from 0.925 npc_to 1.475}
+
+    # Spacing rules between the shapes of two cells placed side by side: the name in
+    # the kit's rule manual, the spacing in um between Magic's shapes, and the two
+    # classes (a list stands for their union). Every rule is read in both orders, and
+    # the first one listed wins a tie. Magic draws via1, via2, via3 and the MiM
+    # contact over their metal, so their spacing is the rule's less twice the
+    # enclosure (via.2 less twice via.4a, and so on), as in Magic's full rules.
+    # capm.11 is Magic's 1.34 um from a MiM to metal 3 that is not its plate
+    # (capm.2b's 1.2 um plus capm.3), more than the manual's 0.5. A wide metal (m1w
+    # to m4w) is one at least 3.005 um across both ways.
+    variable keepout_rules {
+        {dnwell.3   6.3   dnwell    dnwell}
+        {nwell.7    4.5   nwell     dnwell}
+        {nwell.2a   1.27  nwell     nwell}
+        {difftap.9  0.34  ndiff     nwell}
+        {difftap.11 0.13  ptap      nwell}
+        {difftap.3  0.27  {ndiff pdiff ptap ntap} {ndiff pdiff ptap ntap}}
+        {nsd.2      0.38  nimp      nimp}
+        {psd.2      0.38  pimp      pimp}
+        {poly.2     0.21  poly      poly}
+        {poly.4     0.075 fieldpoly {ndiff pdiff}}
+        {poly.5     0.055 fieldpoly {ptap ntap}}
+        {poly.9     0.48  polyres   {ndiff pdiff ptap ntap poly}}
+        {licon.2    0.17  licon     licon}
+        {licon.14   0.19  pc        {ndiff pdiff ptap ntap}}
+        {npc.2      0.27  npc       npc}
+        {rpm.2      0.84  rpm       rpm}
+        {li.3       0.17  li        li}
+        {ct.2       0.19  mcon      mcon}
+        {m1.2       0.14  m1        m1}
+        {m1.3ab     0.28  m1w       m1}
+        {via.2      0.06  via1      via1}
+        {m2.2       0.14  m2        m2}
+        {m2.3ab     0.28  m2w       m2}
+        {via2.2     0.12  via2      via2}
+        {m3.2       0.3   m3        m3}
+        {m3.3cd     0.4   m3w       m3}
+        {via3.2     0.08  via3      via3}
+        {m4.2       0.3   m4        m4}
+        {m4.5ab     0.4   m4w       m4}
+        {capm.2a    0.84  capm      capm}
+        {capm.11    1.34  capm      m3}
+        {capm.2b    1.2   m3plate   m3}
+        {capm.5     0.08  capm      via3}
+        {capm.8     0.1   capm      via2}
+    }
+}
+
 proc swing::rule {name} {
     variable rules
     if {![info exists rules($name)]} {

@@ -40,11 +40,57 @@ proc swing::read_grid {path} {
     return $grid
 }
 
-# Paint of a saved cell as a dict layer -> {{x0 y0 x1 y1} ...} in nm. Magic saves a
-# cell in the coarsest unit that holds all its coordinates: lambda when there is no
-# magscale line, N/D lambda under "magscale N D". A file that is not a whole sky130A
-# cell, or a coordinate that is no whole number of nm, is an error.
+# Paint of a saved cell as a dict layer -> {{x0 y0 x1 y1} ...} in nm, with the paint of
+# its instances moved into place, so that a cell built from others reads as one
 proc swing::read_mag {path} {
+    return [dict get [read_layout $path] rects]
+}
+
+# A saved cell flattened through its instances: a dict of rects (as read_mag gives),
+# labels (the cell's own, {text layer x0 y0 x1 y1}) and fixed (its FIXED_BBOX, the box
+# that lef write gives as SIZE, or {} when it has none), all in nm. An instance's cell
+# is read from the folder that its use line names, else from the parent's folder.
+proc swing::read_layout {path {depth 0}} {
+    if {$depth > 16} {
+        error "$path: instances nest more than 16 deep"
+    }
+    set cell [parse_mag $path]
+    set rects [dict get $cell rects]
+    foreach use [dict get $cell uses] {
+        lassign $use child name folder transform
+        if {$folder eq ""} {
+            set folder [file dirname $path]
+        } elseif {[file pathtype $folder] ne "absolute"} {
+            set folder [file join [file dirname $path] $folder]
+        }
+        set inner [read_layout [file join $folder $child.mag] [expr {$depth + 1}]]
+        dict for {layer list} [dict get $inner rects] {
+            foreach rect $list {
+                dict lappend rects $layer [transform_rect $transform $rect]
+            }
+        }
+    }
+    return [dict create rects $rects labels [dict get $cell labels] fixed [dict get $cell fixed]]
+}
+
+# A rectangle moved by a Magic transform {a b c d e f}: x' = a x + b y + c and
+# y' = d x + e y + f
+proc swing::transform_rect {transform rect} {
+    lassign $transform a b c d e f
+    lassign $rect x0 y0 x1 y1
+    set xs [list [expr {$a * $x0 + $b * $y0 + $c}] [expr {$a * $x1 + $b * $y1 + $c}]]
+    set ys [list [expr {$d * $x0 + $e * $y0 + $f}] [expr {$d * $x1 + $e * $y1 + $f}]]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# One saved cell as it stands in its file: a dict of rects (layer -> rectangles),
+# uses ({cell name folder transform} each, the transform's offsets in nm), labels and
+# fixed, in nm. Magic saves a cell in the coarsest unit that holds all its coordinates:
+# lambda when there is no magscale line, N/D lambda under "magscale N D". A file that
+# is not a whole sky130A cell, or a coordinate that is no whole number of nm, is an
+# error.
+proc swing::parse_mag {path} {
     variable lambda_nm
     if {![file exists $path]} {
         error "no layout at $path"
@@ -63,12 +109,38 @@ proc swing::read_mag {path} {
     set denominator 1
     set scaled 0
     set rects [dict create]
+    set uses {}
+    set labels {}
+    set fixed {}
     set section ""
+    set use {}
     set number 0
     foreach line $lines {
         incr number
         if {[regexp {^<< (\S+) >>$} $line -> section]} {
             continue
+        }
+        # An instance: its use line, then its timestamp, transform and box, which ends it
+        if {[regexp {^use (\S+) +(\S+)(?: +(\S+))?$} $line -> child name folder]} {
+            set use [list $child $name $folder]
+            set transform {}
+            continue
+        }
+        if {[llength $use]} {
+            if {[regexp {^timestamp } $line]} {
+                continue
+            }
+            if {[regexp {^transform (-?[01]) (-?[01]) (-?\d+) (-?[01]) (-?[01]) (-?\d+)$} $line -> a b c d e f]} {
+                set transform [list $a $b [scaled_nm $c $numerator $denominator $path $number] \
+                    $d $e [scaled_nm $f $numerator $denominator $path $number]]
+                continue
+            }
+            if {[regexp {^box } $line] && [llength $transform]} {
+                lappend uses [list {*}$use $transform]
+                set use {}
+                continue
+            }
+            error "$path: line $number: \"$line\" is no part of an instance of [lindex $use 0] (arrays are not read)"
         }
         switch -- $section {
             "" {
@@ -86,26 +158,43 @@ proc swing::read_mag {path} {
                     error "$path: line $number: unexpected header \"$line\""
                 }
             }
-            checkpaint - labels - properties - end {
+            checkpaint - end {
+            }
+            labels {
+                if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x0 y0 x1 y1 text]} {
+                    set rect [lmap value [list $x0 $y0 $x1 $y1] {scaled_nm $value $numerator $denominator $path $number}]
+                    lappend labels [list $text $layer {*}$rect]
+                }
+            }
+            properties {
+                if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+                    set fixed [lmap value [list $x0 $y0 $x1 $y1] {scaled_nm $value $numerator $denominator $path $number}]
+                }
             }
             default {
                 if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]
                         || $x0 >= $x1 || $y0 >= $y1} {
                     error "$path: line $number: \"$line\" is not a rectangle of $section"
                 }
-                set rect {}
-                foreach value [list $x0 $y0 $x1 $y1] {
-                    set nm [expr {$value * $numerator}]
-                    if {$nm % $denominator} {
-                        error "$path: line $number: $value units of $numerator/$denominator nm is no whole number of nm"
-                    }
-                    lappend rect [expr {$nm / $denominator}]
-                }
-                dict lappend rects $section $rect
+                dict lappend rects $section [lmap value [list $x0 $y0 $x1 $y1] {
+                    scaled_nm $value $numerator $denominator $path $number
+                }]
             }
         }
     }
-    return $rects
+    if {[llength $use]} {
+        error "$path: the instance [lindex $use 1] of [lindex $use 0] ends without its transform and box"
+    }
+    return [dict create rects $rects uses $uses labels $labels fixed $fixed]
+}
+
+# A coordinate of a file in nm, where a unit is numerator / denominator nm
+proc swing::scaled_nm {value numerator denominator path number} {
+    set nm [expr {$value * $numerator}]
+    if {$nm % $denominator} {
+        error "$path: line $number: $value units of $numerator/$denominator nm is no whole number of nm"
+    }
+    return [expr {$nm / $denominator}]
 }
 
 # Devices of a Magic .ext file as {x y gate source drain}, the point inside the gate
@@ -368,6 +457,10 @@ proc swing::structure_rules {cell primitive parameters} {
             return {ptap B 0 0}
         }
         mim_decap {
+            return {none {} 0 0}
+        }
+        placed_pair {
+            # Two grid cells side by side, each checked on its own line of the grid
             return {none {} 0 0}
         }
         guard_ring {

@@ -7,7 +7,7 @@ namespace eval swing {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules params pattern row spice magic primitives ring array device passive structure limits analysis report sweep variants shortform} {
+foreach part {rules params pattern row spice magic primitives keepout ring array device passive structure limits analysis report sweep variants shortform} {
     source [file join $swing::home $part.tcl]
 }
 

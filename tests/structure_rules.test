@@ -300,5 +300,9 @@ test low_layers-below-metal3 {} -body {
     swing::low_layers {metal3 {{0 0 2 2}} metal1 {{0 0 1 1}} locali {{0 0 1 1}}}
 } -result {locali metal1}
 
+test place-pair-structure-rules {} -body {
+    swing::structure_rules p placed_pair {first a second b side right}
+} -result {none {} 0 0}
+
 file delete -force $scratch
 cleanupTests

@@ -378,6 +378,52 @@ views step and are not in this table yet.
        a missing or garbled LEF or GDS fails.
      - covered on the primitives; biasgen's LEF comes with its layout
 
+Findings of the review of cell placement
+----------------------------------------
+
+The "Design review of the generator plan" (Review of cell placement) placed built
+grid cells edge to edge at their LEF boxes and found that most pairs fail DRC. It
+numbers the finding K1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 32 8 25 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Status
+   * - K1
+     - 317 of 512 ordered pairs of 16 grid cells, placed at their LEF boxes to
+       the right and above, failed Magic's full DRC (mirror_p_1_1 left of
+       mirror_n_1_1: 180 x diff/tap.11; mirror_n_1_1 beside itself: 179 x
+       diff/tap.3), and 12 pairs needed 0.635 to 6.3 um (nwell.2a, capm.2a,
+       nwell.7, dnwell.3). Beside the kit's sc_hd tap cell 46 of 72 placements
+       failed. Block scripts and a chip's placer abut cells at their boxes.
+     - serious
+     - ``swing::keepout`` gives the least clean distance between two cells' LEF
+       boxes from the layers near their facing edges and the kit's spacing
+       rules (swing/rules.tcl), ``swing::place_beside`` places a cell at it, and
+       ``swing::keepout_row`` gives the keep-out against a row of sc_hd cells,
+       which a block's LEF box must reach past its GDS (doc/primitives.rst,
+       Placing cells).
+     - Nine placed-pair grid cells (keep_*), one for each binding rule, signed
+       off in drc, lvs and the placed bench, each with a [[fault]] that moves
+       its second cell one grid step closer and must fail drc;
+       tests/keepout.test; the 512 placements of the probe rebuilt at the
+       keep-out in a scratch copy (doc/primitives.rst, Placing cells).
+     - covered on the primitives; the block scripts place with it from the
+       mirror halves on
+
+The check of the keep-outs turned up one gap in the drc check itself. With a p-tap
+ring moved one grid step inside its difftap.11 keep-out of an n-well, so 0.125 um
+off it, Magic's full rules on the saved .mag flag diff/tap.11, but signoff's drc,
+which reads the GDS that Magic writes back into Magic, passed 32 such placements,
+and the kit's KLayout deck has no difftap.11. keep_difftap11's fault is caught, on
+nwell.1 instead (doc/primitives.rst, Checks of the keep-outs).
+
 Cases of the second review
 --------------------------
 

@@ -232,6 +232,42 @@ benches stand in because the cells hold no logic.
      - the n set's six mirror devices without cascodes, on S and R with one gate bus, 6 rows, p-tap ring
      - 57.18 x 72.30
      - 4134.1
+   * - keep_difftap11
+     - mirror_p_1_1 with mirror_n_1_1 to its right at their keep-out
+     - 94.81 x 32.59
+     - 3090
+   * - keep_difftap3
+     - mirror_n_1_1_bare with mirror_n_1_1 above it at their keep-out
+     - 47.10 x 59.91
+     - 2821.8
+   * - keep_difftap9
+     - mirror_n_1_1_dnw with row_n_f2_l0p5 to its right at their keep-out
+     - 52.41 x 33.41
+     - 1750.9
+   * - keep_psd
+     - two mirror_n_1_1 side by side at their keep-out
+     - 94.58 x 31.98
+     - 3024.7
+   * - keep_m1
+     - row_n_f2_l0p5 with mirror_n_1_1 above it at their keep-out
+     - 47.10 x 38.77
+     - 1826.1
+   * - keep_nwell
+     - two mirror_p_1_1 side by side at their keep-out
+     - 96.69 x 32.59
+     - 3151.1
+   * - keep_nwell7
+     - stack_p_unit with mirror_n_1_1_dnw above it at their keep-out
+     - 214.65 x 43.44
+     - 9324.4
+   * - keep_dnwell
+     - two mirror_n_1_1_dnw side by side at their keep-out
+     - 102.56 x 33.41
+     - 3426.5
+   * - keep_mim
+     - two decap_1u, one above the other at their keep-out
+     - 31.28 x 61.76
+     - 1931.9
 
 Sizes are those of the committed LEF, and areas are signoff's ``area_um2``, which
 takes the cell as Magic writes it to GDS, with the implants that Magic grows around
@@ -825,6 +861,190 @@ on the grid, holds every LEF box equal to its GDS box, and checks that a LEF 5 n
 short on any one side fails, 5 nm wide passes, a failing cell fails the run whether
 it comes first or last, and that every kind of bad input fails.
 
+A LEF box that holds the GDS keeps two cells from overlapping, but it does not make
+two boxes that touch a legal pair. Cells must be placed their keep-out apart, not at
+their LEF boxes (see Placing cells below).
+
+Placing cells
+-------------
+
+Two cells whose LEF boxes touch usually break a spacing rule across the shared edge.
+Two mirror_n_1_1 side by side put their p+ implants (psdm, which Magic grows to the
+box) closer than 0.38 um, and a pfet array's n-well ring at the box of an nfet
+array's p-tap ring stands 0.125 um off the p-tap, under difftap.11. A probe of the
+design review placed 16 grid cells in every ordered pair at their boxes and found
+317 of 512 placements failing.
+
+``swing::keepout A B SIDE`` gives the least distance between the LEF boxes of two
+cells loaded in Magic, B to the right of A (``right``) or above it (``above``), at
+which the pair is clean. It reads each saved cell, flattened through its instances,
+sorts its shapes into layer classes (wells, n and p diffusion, taps, poly, contacts,
+li, each metal, the MiM), and adds the shapes that exist only in Magic's GDS: the n
+and p implants grown 0.125 um around diffusion and taps, the nitride poly cut around
+poly contacts, the resistor implant, and the wide metals (3.005 um across both ways).
+For each class it takes the depth of the nearest shape inside the facing edge, which
+is negative for a shape past the edge. A rule of spacing s between a class of one
+cell and a class of the other then asks for a gap of s less both depths, and the
+keep-out is the largest gap over the rules of ``swing::keepout_rules`` in
+swing/rules.tcl, rounded up to the 5 nm grid and never below 0.
+``swing::keepout_detail`` also names the rule that sets it. The rules are those of
+the kit's rule manual as Magic's full rules and the kit's KLayout deck apply them,
+read in both orders, and where the two decks differ the stricter is taken: the
+implant spacing of 0.38 um (nsd.2, psd.2) is checked only by KLayout, difftap.9 and
+difftap.11 only by Magic, and Magic asks 1.34 um from a MiM to metal 3 that is not
+its plate (capm.11).
+
+Every shape counts as facing the other cell wherever it lies along the edge, so the
+keep-out holds for any alignment of the two cells. Where the binding shapes do face
+each other, one grid step closer breaks the binding rule. Two rings of one kind and
+one net are kept apart by the same rules. Laying them on one shared ring would save
+up to 0.38 um, but the two cells would then have to be drawn without their own ring
+on that side, so the proc does not offer it.
+
+A few figures, from doc/keepouts.rst (the "Keep-outs" page, written by
+``make keepouts``), show what binds:
+
+- two p-tap rings, or a p-tap ring and a resistor array: 0.38 um (psd.2);
+- an n-well ring beside a p-tap ring: 0.005 um (difftap.11);
+- two n-well rings: 1.27 um (nwell.2a), and an n-well ring beside a deep n-well
+  ring 4.1 um (nwell.7);
+- two deep n-well rings: 5.5 um (dnwell.3);
+- two MiM decaps: 1.2 um (capm.11), and a MiM decap beside anything else: 0.
+
+Block scripts place cells with ``swing::place CELL X Y`` (the lower left corner of the
+LEF box at X, Y um, with ``-orient`` N, FS, FN or S and ``-name``), and then
+``swing::place_beside PLACED CELL SIDE`` for each neighbour. The second puts the cell
+to the right, left, above or below an earlier placement at their keep-out, with
+``-gap`` um more for routing, the bottom edges aligned for a neighbour on the right or
+left and the left edges for one above or below, unless ``-align`` gives top, right or
+center. Both return the placement (instance, cell, orientation and LEF box), and
+``place_beside`` refuses a negative gap. For example::
+
+   set n [swing::place mirror_n_1_1 0 0 -name Xn]
+   set p [swing::place_beside $n mirror_p_1_1 above -gap 2 -orient FS -name Xp]
+
+Against the standard cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A chip's placer abuts rows of standard cells to a block's LEF box, so the box of a
+block must reach past its GDS by the block's keep-out against such a row. The kit's
+sc_hd cells reach past their own boxes: their n-well 0.19 um past the left, right
+and top edges, their metal 1 rails 0.24 um above and below, and, in the kit's GDS,
+their implants 0.19 um above and below. ``swing::keepout_row CELL`` gives, for each
+side of a cell, the largest keep-out against tapvpwrvgnd_1, inv_2 and decap_4 in any
+flip, the implants of the kit's GDS included. The "Keep-outs" page gives it for every grid cell. It is
+0.38 to 0.57 um for a p-tap ring (psd.2), 1.46 um for an n-well at the edge (nwell.2a
+against the row's n-well), 4.29 um for a deep n-well ring (nwell.7), and 0 for a MiM
+decap. This is the rule that the generator's LEF follows: its SIZE reaches past the
+GDS on each side by the generator's keep-out against a row of sc_hd cells, so that a
+row placed at the LEF box is clean.
+
+Placed pairs in the grid
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``swing::placed_pair`` draws a grid cell of two grid cells, the first at the origin
+and the second to its right or above it at their keep-out. Its ports are the first
+cell's ports as a_PORT and the second's as b_PORT, and ``joins`` names pairs of ports
+that are one net above, as two taps of the substrate are (LVS sees them shorted
+through the substrate). Each pair is drawn for one rule that binds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - First, second, side
+     - Keep-out (um)
+     - Binding rule
+   * - keep_difftap11
+     - mirror_p_1_1, mirror_n_1_1, right
+     - 0.005
+     - difftap.11
+   * - keep_difftap3
+     - mirror_n_1_1_bare, mirror_n_1_1, above
+     - 0.015
+     - difftap.3
+   * - keep_difftap9
+     - mirror_n_1_1_dnw, row_n_f2_l0p5, right
+     - 0.215
+     - difftap.9
+   * - keep_psd
+     - mirror_n_1_1, mirror_n_1_1, right
+     - 0.38
+     - psd.2
+   * - keep_m1
+     - row_n_f2_l0p5, mirror_n_1_1, above
+     - 0.015
+     - m1.2
+   * - keep_nwell
+     - mirror_p_1_1, mirror_p_1_1, right
+     - 1.27
+     - nwell.2a
+   * - keep_nwell7
+     - stack_p_unit, mirror_n_1_1_dnw, above
+     - 2.77
+     - nwell.7
+   * - keep_dnwell
+     - mirror_n_1_1_dnw, mirror_n_1_1_dnw, right
+     - 5.5
+     - dnwell.3
+   * - keep_mim
+     - decap_1u, decap_1u, above
+     - 1.2
+     - capm.11 (capm.2b asks the same)
+
+signoff's drc and lvs check each pair, and the placed bench feeds the two cells
+apart (10 uA and 20 uA a ratio part) and holds every mirror to its copy (placed_copy)
+and the two decaps of keep_mim to each other (placed_cap). Each pair has a [[fault]]
+entry whose patch reads its binding rule 5 nm short in swing/rules.tcl, so that the
+second cell lands one grid step inside the keep-out, and drc must fail. keep_mim's
+patch cuts capm.11 and capm.2b together, because either alone still asks 1.2 um.
+capm.2a (0.84 um), which the design review named, never binds between two MiM
+decaps, because capm.11 asks more.
+
+Checks of the keep-outs
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The 16 cells of the review's probe (mirror_n_1_1, mirror_p_1_1, mirror_n_1_1_bare,
+mirror_n_1_1_dnw, row_n_f2_l0p5, row_p_f2_l0p5, pair_n_f2_l0p5, pair_p_f2_l0p5,
+stack_n_unit, stack_p_unit, res_xp_2s, decap_1u, mosdecap_n_w10_l2,
+mosdecap_p_w10_l2, ring_p and ring_n) were placed by ``swing::placed_pair`` in every
+ordered pair, the second to the right and above, in a scratch copy of the project
+whose grid held those cells and the 512 pairs. ``signoff run signoff/chunkK.toml
+--only drc`` ran on three configurations of about 171 pairs each, on a clean clone of
+commit 076e62d. An earlier configuration of all 512 pairs kept Magic's DRC busy on a
+single 74 MB layout for over 20 minutes and was stopped. All 512 placements were clean. In a second copy the placing proc moved every second
+cell 5 nm closer:
+
+- 117 placements have a keep-out of 0, so one step closer overlaps the boxes by
+  5 nm. All of them stayed clean, because nothing lies near the shared edge of a MiM
+  decap, for example.
+- Of the 395 placements with a keep-out above 0, 343 failed drc. Outside the
+  difftap.11 cases the failing rule was the binding one (psdm.1 for psd.2, nsdm.1
+  for nsd.2, and the same name for the rest), except in 6 placements under nsd.2
+  that failed the p implant's width rule (psdm.2) instead.
+- 20 stayed clean because their binding shapes meet only corner to corner: 18 bare
+  n rows beside bare p rows under nsd.2, whose implants do not face along the edge,
+  and 2 under m1.2.
+- 32 stayed clean where a p-tap ring stands 0.125 um from an n-well, under
+  difftap.11. Magic's full rules on the saved .mag flag diff/tap.11 in every one of
+  them, but signoff's drc reads the GDS that Magic writes back into Magic and flags
+  nothing there, and the kit's KLayout deck has no difftap.11. The 28 other
+  difftap.11 placements failed on other rules (nwell.1, nwell.5a, difftap.10) that
+  Magic reports where the p implant then touches the n-well. keep_difftap11's fault
+  fails in this way.
+
+The keep-out against the standard cells was checked the same way with the kit's
+own GDS of tapvpwrvgnd_1, inv_2 and decap_4 (where the implants reach past the box)
+beside the GDS of the 16 cells, on each side and in both flips that face the cell
+(384 placements), composed by a KLayout script and run through ``signoff run
+--only drc`` on two configurations, with the keep-outs of commit 076e62d. At the
+keep-out no spacing rule failed.
+The only findings were nwell.4 and LU.3 on inv_2 and decap_4, which a lone cell
+without a tap always gets. One step closer, 291 of the 360 placements with a
+keep-out above 0 failed on their binding rule, and 69 stayed clean (36 under psd.2,
+30 under m1.2, 3 under nsd.2), where a 2.72 um tall standard cell aligned at the
+bottom of a taller cell does not face the binding shape.
+
 Benches
 -------
 
@@ -1027,3 +1247,10 @@ nets and the dummies on a net of their own, and n at L 0.5). All seven passed
 The R_out cross-check was run on the schematic
 of stack_n_unit at commit fd9c17e. Its schematic is the same at 498288b, where only
 the li of the dummy links changed in the layout.
+The placed pairs, the keep-outs and the placed bench were added at commit 076e62d.
+``signoff run signoff/primitives.toml`` on that commit's tree ends in ``SIGNOFF PASS
+primitives`` (drc 59, lvs 118, lef 177, pex 59, logic 55, spec 15 and faults 17
+items), and the placed pairs' sizes and areas come from that run's LEF and
+report.json. Each of the nine new faults was caught by drc on its binding rule, but
+keep_difftap11's, which failed on nwell.1 (see Checks of the keep-outs). The
+"Keep-outs" page comes from ``make keepouts`` on a clean clone of 076e62d.

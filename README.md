@@ -45,6 +45,14 @@ each cell that grown box as its FIXED_BBOX, and cells placed by their LEF never
 overlap each other's implants. `make check-lef-box` fails on a cell whose GDS reaches
 past its committed LEF, or whose LEF or GDS is missing (doc/primitives.rst).
 
+Two LEF boxes that touch are still not a legal pair: cells must stand their keep-out
+apart. `swing::keepout A B right` (or `above`) gives the least clean distance between
+the boxes of two loaded cells from the kit's spacing rules, `swing::place` and
+`swing::place_beside` place cells by it in a block script, and `swing::keepout_row`
+gives how far a block's LEF box must reach past its GDS for a row of the kit's sc_hd
+cells to abut it. `make keepouts` writes the keep-outs of the grid to
+doc/keepouts.rst.
+
 ## Using the library
 
 In a Magic session on the sky130A tech, with the project's root on `TCLLIBPATH` (or
@@ -64,6 +72,14 @@ swing::device_row row_n_f1_l4_w2 type n fingers 1 finger_w 2 l 4 ring ptap
 swing::mos_decap mosdecap_n_w500_l10 type n fingers 10 finger_w 25 l 10 rows 2
 ```
 
+A block script places built cells in its own cell at their keep-outs:
+
+```
+load biasgen_half -silent
+set n [swing::place mirror_n_1_1 0 0 -name Xn]
+set p [swing::place_beside $n mirror_p_1_1 above -gap 2 -orient FS -name Xp]
+```
+
 Each primitive checks its parameters before drawing, stops with a message that names
 the cell and the parameter, and saves nothing when it stops. It saves CELL.mag and
 writes CELL.spice, the matching subcircuit, from the same plan.
@@ -79,6 +95,7 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 | `swing::mim_decap` | a grid of sky130_fd_pr__cap_mim_m3_1 units on one metal 3 plate under one metal 4 plate, with nothing below metal 3 | TOP (metal 4) BOT (metal 3) |
 | `swing::device_row` | one device on one diffusion, an end dummy at each end, with an optional guard ring | D G S B, and NW with a deep n-well ring |
 | `swing::mos_decap` | an nfet or pfet decap as rows of long fingers, its gate on G and the rest on the rail, in a ring on the rail | G VSS (nfet) or G VDD (pfet) |
+| `swing::placed_pair` | two built cells, the second to the right of the first or above it at their keep-out; joins names ports of the two that are one net | a_PORT for each port of the first, b_PORT for each of the second, and one port for each joined pair |
 
 | Parameter | Meaning |
 |---|---|
@@ -103,6 +120,9 @@ writes CELL.spice, the matching subcircuit, from the same plan.
 | connect | series or parallel (resistor) |
 | dummy | the net of the dummy segments: B ties them to the ring, any other name makes a port (resistor) |
 | columns, rows | units across and up, 1 to 16 (decap) |
+| first, second | the two built cells (placed pair) |
+| side | right or above, where the second cell goes (placed pair) |
+| joins | pairs of a port of the first and a port of the second that are one net, such as two taps of the substrate (placed pair) |
 
 In ABBA each letter is one finger, so a pair is common-centroid and A's drain sits at
 both ends of the row. In ABAB each letter is a pair of fingers that share a drain

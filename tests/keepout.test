@@ -58,6 +58,56 @@ test keepout-implant-grown {} -body {
     dict get [swing::keepout_classes {rects {psubdiff {{0 0 200 100}}} labels {} fixed {0 0 200 100}}] pimp
 } -result {{-125 -125 325 225}}
 
+# Wide metal starts at 3.005 um across both ways
+test keepout-wide-just-past {} -body {
+    set classes [swing::keepout_classes {rects {metal4 {{0 0 3005 3005}}} labels {} fixed {0 0 3005 3005}}]
+    dict exists $classes m4w
+} -result 1
+
+test keepout-narrow-just-under {} -body {
+    set classes [swing::keepout_classes {rects {metal4 {{0 0 3000 5000}}} labels {} fixed {0 0 3000 5000}}]
+    dict exists $classes m4w
+} -result 0
+
+# Two strips that make one solid plate are wide; an L of the same bounding box is not
+test keepout-wide-from-strips {} -body {
+    swing::is_wide {{0 0 4000 2000} {0 2000 4000 4000}}
+} -result 1
+
+test keepout-wide-not-solid {} -body {
+    swing::is_wide {{0 0 4000 2000} {0 2000 1000 4000}}
+} -result 0
+
+# Metal 3 under a MiM is a plate, metal 3 beside it is not
+test keepout-plate-under-mim {} -body {
+    set classes [swing::keepout_classes {rects {
+        metal3 {{0 0 4000 4000} {5000 0 5500 4000}} mimcap {{140 140 3860 3860}}
+    } labels {} fixed {0 0 5500 4000}}]
+    dict get $classes m3plate
+} -result {{0 0 4000 4000}}
+
+# The resistor implant grows by rpm.3, or to rpm.1a across on a narrow body
+test keepout-rpm-wide-body {} -body {
+    swing::rpm_grow {0 0 1410 3000}
+} -result 200
+
+test keepout-rpm-narrow-body {} -body {
+    # (1270 - 350 + 1) / 2 = 460, on the 5 nm grid
+    swing::rpm_grow {0 0 350 3000}
+} -result 460
+
+# Nitride poly cut around a poly contact
+test keepout-npc-grown {} -body {
+    dict get [swing::keepout_classes {rects {polycont {{0 0 170 170}}} labels {} fixed {0 0 170 170}}] npc
+} -result {{-100 -100 270 270}}
+
+# The larger of two rules wins, whichever cell carries which class
+test keepout-greater-rule-either-order {} -body {
+    # nwell.2a 1270 - 1000 - 0 = 270 against difftap.11 130 - 0 - 0 = 130
+    list [swing::keepout_gap {nwell 1000 ptap 0} {nwell 0}] \
+        [swing::keepout_gap {nwell 0} {nwell 1000 ptap 0}]
+} -result {{270 nwell.2a} {270 nwell.2a}}
+
 test keepout-depth-past-edge {} -body {
     swing::edge_depths {nwell {{-190 1305 650 2910}}} {0 0 460 2720} left
 } -result {nwell -190}

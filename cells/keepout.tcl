@@ -54,9 +54,9 @@ proc kind_keepout {first second} {
     foreach cell $sc_cells {
         foreach orient {N FS FN S} {
             if {$first eq ""} {
-                set found [swing::keepout_detail $cell $second right $orient N]
+                set found [swing::keepout_beside $second N $cell $orient left]
             } elseif {$second eq ""} {
-                set found [swing::keepout_detail $first $cell right N $orient]
+                set found [swing::keepout_beside $first N $cell $orient right]
             } else {
                 return [cell_text [swing::keepout_detail $first $second right]]
             }
@@ -66,34 +66,6 @@ proc kind_keepout {first second} {
         }
     }
     return [cell_text $best]
-}
-
-proc rst_table {head rows} {
-    set widths {}
-    foreach column $head {
-        lappend widths [string length $column]
-    }
-    foreach row $rows {
-        set i 0
-        foreach value $row {
-            lset widths $i [expr {max([lindex $widths $i], [string length $value])}]
-            incr i
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set line {{values widths} {
-        set cells {}
-        foreach value $values width $widths {
-            lappend cells [format "%-${width}s" $value]
-        }
-        return [string trimright [join $cells "  "]]
-    }}
-    set text [list $rule [apply $line $head $widths] $rule]
-    foreach row $rows {
-        lappend text [apply $line $row $widths]
-    }
-    lappend text $rule
-    return [join $text \n]
 }
 
 if {[catch {
@@ -110,7 +82,7 @@ if {[catch {
         }
         lappend rows $row
     }
-    set kind_table [rst_table $head $rows]
+    set kind_table [swing::report::table $head $rows]
 
     # Every grid cell against a row of sc_hd cells
     set rows {}
@@ -135,8 +107,8 @@ if {[catch {
                 {*}[cell_text [swing::keepout_detail $first $second $side]]]
         }
     }
-    set row_table [rst_table {Cell Left Right Below Above "Reach past GDS"} $rows]
-    set pair_table [rst_table {Cell First Second Side "Keep-out (rule)"} \
+    set row_table [swing::report::table {Cell Left Right Below Above "Reach past GDS"} $rows]
+    set pair_table [swing::report::table {Cell First Second Side "Keep-out (rule)"} \
         [lmap pair $pairs {list [lindex $pair 0] [lindex $pair 1] [lindex $pair 2] [lindex $pair 3] [lrange $pair 4 end]}]]
 } message]} {
     puts stderr "keepouts: $message"

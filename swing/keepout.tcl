@@ -247,6 +247,12 @@ proc swing::turned_edge {edge orient} {
     return $edge
 }
 
+# The corner of a box that a LEF orientation brings to the lower left
+proc swing::turned_corner {box orient} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$orient in {FN S} ? $x1 : $x0}] [expr {$orient in {FS S} ? $y1 : $y0}]]
+}
+
 proc swing::check_side {side sides} {
     if {$side ni $sides} {
         error "swing: side \"$side\" is not one of [join $sides {, }]"
@@ -280,6 +286,18 @@ proc swing::keepout_detail {a b side {orient_a N} {orient_b N}} {
     return [keepout_gap {*}$depths]
 }
 
+# Keep-out of CELL placed on SIDE (right, left, above or below) of OTHER, each turned
+# by its orientation: {gap_nm rule}
+proc swing::keepout_beside {other other_orient cell orient side} {
+    switch -- $side {
+        right { return [keepout_detail $other $cell right $other_orient $orient] }
+        above { return [keepout_detail $other $cell above $other_orient $orient] }
+        left  { return [keepout_detail $cell $other right $orient $other_orient] }
+        below { return [keepout_detail $cell $other above $orient $other_orient] }
+    }
+    check_side $side {right left above below}
+}
+
 # The least distance in um between the LEF boxes of cells A and B, B to the right of A
 # (SIDE right) or above it (SIDE above), at which the pair is clean
 proc swing::keepout {a b side} {
@@ -295,12 +313,7 @@ proc swing::keepout_row {block {cells {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_
         set best {-1 "" ""}
         foreach cell $cells {
             foreach orient {N FS FN S} {
-                switch -- $side {
-                    right { set found [keepout_detail $block $cell right N $orient] }
-                    above { set found [keepout_detail $block $cell above N $orient] }
-                    left  { set found [keepout_detail $cell $block right $orient N] }
-                    below { set found [keepout_detail $cell $block above $orient N] }
-                }
+                set found [keepout_beside $block N $cell $orient $side]
                 if {[lindex $found 0] > [lindex $best 0]} {
                     set best [list {*}$found $cell]
                 }
@@ -340,11 +353,9 @@ proc swing::place {cell x y args} {
             error "swing: place $cell at \"$x $y\": not a point in um"
         }
     }
-    set layout [cell_layout $cell]
-    lassign [dict get $layout fixed] cx0 cy0 cx1 cy1
-    # The corner of the child's box that the orientation brings to the lower left
-    set rx [expr {$orient in {FN S} ? $cx1 : $cx0}]
-    set ry [expr {$orient in {FS S} ? $cy1 : $cy0}]
+    set fixed [dict get [cell_layout $cell] fixed]
+    lassign $fixed cx0 cy0 cx1 cy1
+    lassign [turned_corner $fixed $orient] rx ry
     set px [nm $x]
     set py [nm $y]
     set unit [internal_nm]
@@ -369,7 +380,6 @@ proc swing::place {cell x y args} {
 # keep-out, with -gap um more for routing. Edges align at the bottom (right, left) or
 # at the left (above, below) unless -align gives top, right or center.
 proc swing::place_beside {placed cell side args} {
-    variable facing
     check_side $side {right left above below}
     set options [options place_beside {-orient N -name "" -gap 0 -align ""} $args]
     set gap [dict get $options -gap]
@@ -377,14 +387,7 @@ proc swing::place_beside {placed cell side args} {
         error "swing: -gap \"$gap\" is not a distance of 0 um or more"
     }
     set orient [dict get $options -orient]
-    set other [dict get $placed cell]
-    set other_orient [dict get $placed orient]
-    switch -- $side {
-        right { set found [keepout_detail $other $cell right $other_orient $orient] }
-        above { set found [keepout_detail $other $cell above $other_orient $orient] }
-        left  { set found [keepout_detail $cell $other right $orient $other_orient] }
-        below { set found [keepout_detail $cell $other above $orient $other_orient] }
-    }
+    set found [keepout_beside [dict get $placed cell] [dict get $placed orient] $cell $orient $side]
     set distance [expr {[lindex $found 0] + [nm $gap]}]
     lassign [dict get $placed box] ax0 ay0 ax1 ay1
     lassign [dict get [cell_layout $cell] fixed] cx0 cy0 cx1 cy1
@@ -454,14 +457,12 @@ proc swing::label_child_port {placed port name index} {
     variable label_layers
     set cell [dict get $placed cell]
     set layout [cell_layout $cell]
-    lassign [dict get $layout fixed] cx0 cy0 cx1 cy1
     lassign [dict get $placed box] px0 py0
     set orient [dict get $placed orient]
     # The orientation's transform, then the shift that brings the box to its place
     set a [expr {$orient in {FN S} ? -1 : 1}]
     set e [expr {$orient in {FS S} ? -1 : 1}]
-    set rx [expr {$orient in {FN S} ? $cx1 : $cx0}]
-    set ry [expr {$orient in {FS S} ? $cy1 : $cy0}]
+    lassign [turned_corner [dict get $layout fixed] $orient] rx ry
     set transform [list $a 0 [expr {$px0 - $a * $rx}] 0 $e [expr {$py0 - $e * $ry}]]
     set found 0
     foreach label [dict get $layout labels] {

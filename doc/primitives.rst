@@ -577,9 +577,11 @@ ptap or dnw for an nfet (dnw adds the port NW), none or ntap for a pfet, and a r
 the body is tied to the row's tap bus on metal 1. A row with an odd number of fingers
 has its drain at one end, so the dummy there sits between the drain and S with its
 gate on S. The start-up devices of the generator are all one-finger rows, so each
-carries one such dummy, and its channel and junctions raise the drain's off current
-two to three times (the rows bench reads 3.80 pA against 1.91 pA for a lone W 2 L 4
-nfet at tt, and 36.5 pA against 11.2 pA at ss_hot_low). The injectors' own leakage is the
+carries one such dummy, which adds to the drain's off current. The rows bench reads
+3.80 pA of drain off current for row_n_f1_l4_w2 at tt and 36.5 pA at ss_hot_low. Its
+lone W 2 L 4 nfet (1.91 and 11.2 pA) is written without junction areas, so those
+figures are its channel current alone and not the off current of a drawn device,
+whose drain junction dominates at 125 C. The injectors' own leakage is the
 startup_off row of the generator, 0.095 nA worst on the schematic against 1 nA, so
 the dummies leave ample margin there.
 
